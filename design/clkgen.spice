@@ -1,0 +1,66 @@
+* clkgen: the clock chain of cattail-mixer (level above the cells; .include'd by decks).
+* ckrx -> CK/CKB; johnson A on CK gives ph0 ph2 ph4 ph6, johnson B on CKB gives ph1 ph3
+* ph5 ph7 (ph_k high from 45k to 45k+180 degrees of the 300 MHz LO); rstsync retimes
+* RST_N and monitors the A/B order; 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB,
+* code 8 mid-code, a higher code delays both edges); 8 pgate: p_k = ph'_k AND ph'_(k+5)
+* AND RUN; 8 swdrv -> P0..P7 (active high). Every line carries the same two tap cells:
+* a clkbuf_2 (line 0's is CLK, the logic's clock; the others' outputs are unloaded) and
+* a buf_1 (lines 0, 1, 3 feed the order monitor; the others are unloaded).
+.subckt clkgen CKP CKN RST_N T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 P0 P1 P2 P3 P4 P5 P6 P7 CLK RUN VDD VSS
+XRX CKP CKN ck ckb VDD VSS ckrx
+* est. wire: clock trunk to six flops, about 150 um per side
+Cwck ck VSS 10f
+Cwckb ckb VSS 10f
+XJA ck ckb rb ph0 ph2 ph4 ph6 VDD VSS johnson
+XJB ckb ck rb ph1 ph3 ph5 ph7 VDD VSS johnson
+XRS RST_N ck ckb m0 m1 m3 rb RUN VDD VSS rstsync
+XB0 ph0 l0 T0 T1 T2 T3 VDD VSS phbuf
+XB1 ph1 l1 T4 T5 T6 T7 VDD VSS phbuf
+XB2 ph2 l2 T8 T9 T10 T11 VDD VSS phbuf
+XB3 ph3 l3 T12 T13 T14 T15 VDD VSS phbuf
+XB4 ph4 l4 T16 T17 T18 T19 VDD VSS phbuf
+XB5 ph5 l5 T20 T21 T22 T23 VDD VSS phbuf
+XB6 ph6 l6 T24 T25 T26 T27 VDD VSS phbuf
+XB7 ph7 l7 T28 T29 T30 T31 VDD VSS phbuf
+* est. wire: each line about 100 um to its two pgates and taps
+Cwl0 l0 VSS 5f
+Cwl1 l1 VSS 5f
+Cwl2 l2 VSS 5f
+Cwl3 l3 VSS 5f
+Cwl4 l4 VSS 5f
+Cwl5 l5 VSS 5f
+Cwl6 l6 VSS 5f
+Cwl7 l7 VSS 5f
+XTC0 l0 VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
+XTC1 l1 VSS VSS VDD VDD tapc1 sky130_fd_sc_hd__clkbuf_2
+XTC2 l2 VSS VSS VDD VDD tapc2 sky130_fd_sc_hd__clkbuf_2
+XTC3 l3 VSS VSS VDD VDD tapc3 sky130_fd_sc_hd__clkbuf_2
+XTC4 l4 VSS VSS VDD VDD tapc4 sky130_fd_sc_hd__clkbuf_2
+XTC5 l5 VSS VSS VDD VDD tapc5 sky130_fd_sc_hd__clkbuf_2
+XTC6 l6 VSS VSS VDD VDD tapc6 sky130_fd_sc_hd__clkbuf_2
+XTC7 l7 VSS VSS VDD VDD tapc7 sky130_fd_sc_hd__clkbuf_2
+XTM0 l0 VSS VSS VDD VDD m0 sky130_fd_sc_hd__buf_1
+XTM1 l1 VSS VSS VDD VDD m1 sky130_fd_sc_hd__buf_1
+XTM2 l2 VSS VSS VDD VDD tapm2 sky130_fd_sc_hd__buf_1
+XTM3 l3 VSS VSS VDD VDD m3 sky130_fd_sc_hd__buf_1
+XTM4 l4 VSS VSS VDD VDD tapm4 sky130_fd_sc_hd__buf_1
+XTM5 l5 VSS VSS VDD VDD tapm5 sky130_fd_sc_hd__buf_1
+XTM6 l6 VSS VSS VDD VDD tapm6 sky130_fd_sc_hd__buf_1
+XTM7 l7 VSS VSS VDD VDD tapm7 sky130_fd_sc_hd__buf_1
+XG0 l0 l5 RUN g0 VDD VSS pgate
+XG1 l1 l6 RUN g1 VDD VSS pgate
+XG2 l2 l7 RUN g2 VDD VSS pgate
+XG3 l3 l0 RUN g3 VDD VSS pgate
+XG4 l4 l1 RUN g4 VDD VSS pgate
+XG5 l5 l2 RUN g5 VDD VSS pgate
+XG6 l6 l3 RUN g6 VDD VSS pgate
+XG7 l7 l4 RUN g7 VDD VSS pgate
+XD0 g0 P0 VDD VSS swdrv
+XD1 g1 P1 VDD VSS swdrv
+XD2 g2 P2 VDD VSS swdrv
+XD3 g3 P3 VDD VSS swdrv
+XD4 g4 P4 VDD VSS swdrv
+XD5 g5 P5 VDD VSS swdrv
+XD6 g6 P6 VDD VSS swdrv
+XD7 g7 P7 VDD VSS swdrv
+.ends clkgen
