@@ -48,9 +48,10 @@ T_STOP = T_RST + (CAL_CYCLES + 40) * T_LO + T_GUARD + post.T_REC + 5e-9
 # set to 0.05 V / gain each, and the IF level actually reached is printed as if_vpp.
 GAIN_NOMINAL = 0.0703
 
-# The planted skew: extra load on the trim node of line 2, a known skew of several LSB that the
-# search must remove (cap_mim_m3_1, as the trim units are).
-PLANTED_SKEW = "XPLANT xdut.xclk.xpb2.n 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2"
+# The planted skew: extra load on the trim node of line 3 (phbuf XB3, node N): about 18 fF, four
+# trim units' worth (about 4 LSB, 20 ps at tt), a known skew the search must remove (cap_mim_m3_1,
+# as the trim units are).
+PLANTED_SKEW = "XPLANT xdut.xclk.xb3.n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
 
 RESIDUAL_RMS_PS = 3.0      # timing residual budget after calibration (architecture, HRR3 split)
 HRR3_MISMATCH_MIN = 30.0   # the mismatch row's per-sample bar, for hrr3_pass

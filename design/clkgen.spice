@@ -1,7 +1,7 @@
 * clkgen: the clock chain of cattail-mixer (level above the cells; .include'd by decks).
 * ckrx -> CK/CKB; johnson A on CK gives ph0 ph2 ph4 ph6, johnson B on CKB gives ph1 ph3
 * ph5 ph7 (ph_k high from 45k to 45k+180 degrees of the 300 MHz LO); rstsync retimes
-* RST_N and monitors the A/B order; 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB,
+* RST_N (A's reset rb, then B's rbb from A's state) and monitors the A/B order; 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB,
 * code 8 mid-code, a higher code delays both edges); 8 pgate: p_k = ph'_k AND ph'_(k+5)
 * AND RUN; 8 swdrv -> P0..P7 (active high). Every line carries the same two tap cells:
 * a clkbuf_2 (line 0's is CLK, the logic's clock; the others' outputs are unloaded) and
@@ -12,8 +12,8 @@ XRX CKP CKN ck ckb VDD VSS ckrx
 Cwck ck VSS 10f
 Cwckb ckb VSS 10f
 XJA ck ckb rb ph0 ph2 ph4 ph6 VDD VSS johnson
-XJB ckb ck rb ph1 ph3 ph5 ph7 VDD VSS johnson
-XRS RST_N ck ckb m0 m1 m3 rb RUN VDD VSS rstsync
+XJB ckb ck rbb ph1 ph3 ph5 ph7 VDD VSS johnson
+XRS RST_N ck ckb ph0 ph2 m0 m1 m3 rb rbb RUN VDD VSS rstsync
 XB0 ph0 l0 T0 T1 T2 T3 VDD VSS phbuf
 XB1 ph1 l1 T4 T5 T6 T7 VDD VSS phbuf
 XB2 ph2 l2 T8 T9 T10 T11 VDD VSS phbuf

@@ -3,9 +3,9 @@
 * 4.5 fF unit: about 5 ps at tt); the second restores the edge and drives the line
 * (two pgate inputs and two tap cells, equal on every line).
 .subckt phbuf A Y T0 T1 T2 T3 VDD VSS
-* first inverter: n 1.5 um, p 3.5 um (rise and fall of N near equal, so the trim moves
+* first inverter: n 1.5 um, p 6 um (rise and fall of N near equal, so the trim moves
 * both edges of the line alike)
-XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN1 N A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XT N T0 T1 T2 T3 VSS trim4
 * second inverter: p 4 um, n 2 um for about 20 fF of line load

@@ -28,3 +28,35 @@ needs a fraction of about 0.3 and costs about 1 dB of conversion loss. Not fixed
 positive, so no off switch turns on and no drain junction is forward-biased (IM3 -74 dBc in the
 same run); the gate's turn-off kick takes a node to -0.15 V for about 40 ps (feedthrough_min_v),
 the same on every node. Listed as open in the review table (R2).
+
+## clock chain
+
+**The chain never started: RUN stayed low (bench pulses, tt).** Cause: the first c2dff was an
+inverting flop. Its master stage gives m = not D and the slave took sb = not m, so Q = not sb was
+not D; with D tied high the reset retimer never released. Fix: the slave stages exchanged
+(s = not m, sb = not mb, so Q = not sb = D), and the master's reset moved to pull m high (m = 1
+stores D = 0) with the reset device in the nfet stack, so reset still gives Q = 0.
+
+**The Johnson counters divided by 6 and 7 at ss_cold (bench pulses).** Cause: the master's keeper
+was an always-on weak inverter; at ss_cold the two-high pfet stack of the master could only pull
+m to 0.54 V against it, and the counter lost edges. Fix: a clocked keeper (on only while the
+master is opaque), which never fights the write.
+
+**Counter B took the first edge at ss_cold, and the order monitor reset the chain for ever
+(bench pulses).** Cause: both counters were released by one RB retimed on CKB; RB reached the
+flops about 380 ps after the CKB edge, and A's master needs about 100 ps more to write, which
+does not fit in the 417 ps to the next CK edge. B's master, open while CK is high, wrote first.
+Every retry came back at the same phase. Fix: B is released from A's own state: a flop on CKB
+sets B's reset release (RBB) at the first CKB edge at which A is in state 00, and holds it; B
+then takes the CKB edge right after A's first CK edge, whatever the delay from CKB to RB.
+rstsync gained the ports QA0, QA2 (A's flop outputs) and RBB for this.
+
+**Pulses 560 ps wide, overlapping by 140 ps, edges 98 ps (bench pulses, tt, first run with the
+real core as load).** Cause: each stage stretched the high time: the line buffer's first
+inverter (pfet 3.5 um against nfet 1.5 um, into the 36 fF of the trim bank) rose slower than it
+fell (+57 ps), the NAND3 ended the pulse through one 1.5 um pfet (+35 ps), and the switch driver
+was sized for 65 fF where the core's 38 um of switch gate plus wire is about 100 fF. Fix: phbuf
+pfet 6 um, NAND3 pfets 3 um and NAND2 nfets 4 um, swdrv 8/4 then 24/10 um. Same bench at tt:
+widths 394-407 ps, gaps 12.7-19.5 ps at vdd/2, edge 53 ps, clock chain 3.32 mW; ff_hot: gaps
+14.2-19.8 ps, edge 49 ps. At ss_cold (after the release fix) one gap is -1.4 ps and the widths
+spread 394-426 ps: not met yet (gap budget 5-25 ps at every corner).
