@@ -36,6 +36,9 @@ read for this version. Every row not met, and every part not built, is in `signo
 | HRR3 / HRR5 at reset codes, core with ideal pulses | 59.4 / 66.7 dB | core DC/HRR runs of the core's design (docs/design-notes.md) | schematic, ideal pulses |
 | whole circuit: sideband_db, hrr3_cal_db, power_mw | not measured yet | `make whole` | schematic |
 
+The pulses figures come from bench/pulses.sp with the real core as load, run before its
+measurement section was last reworked; the reworked deck has not yet completed a run at tt.
+
 ## Use
 
 Tools the project needs: the machine's `signoff` command (the sign-off; its last line is the
