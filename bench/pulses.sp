@@ -20,7 +20,6 @@ pulses: widths, edges, gaps and supply power of the clock chain (clkgen)
 
 * ---- includes ----
 .include $ROOT/design/clkgen.spice
-.include $ROOT/design/core.spice
 
 * ---- parameters ----
 .param tck=833.333p tlo={4*tck}
