@@ -18,8 +18,8 @@
 //   - case A (fixed skews, offset +1.3 LSB): all widths within 1.5 LSB of the mean, CAL_OK = 1
 //   - case B (same plant, CMP stuck at 0): CAL_OK = 0, DONE within 600 cycles
 //   - case C (reset asserted mid-search, then released): reset values at once, completes
-//   - case K (the plant of bench/cosim.sp): CAL_OK = 1, widths within 1.5 LSB; its codes are
-//     printed for that deck's comparison
+//   - case K (a fixed plant, meant for the logic-alone ngspice deck bench/cosim.sp, which is
+//     not built yet): CAL_OK = 1, widths within 1.5 LSB; its codes are printed
 //   - after DONE, the gated clock stops and no output moves for 100 cycles
 //   - sweep: NSWEEP plants (skews +-15 ps of line 0, offsets +-2 LSB, fixed seed); statistics
 //     printed, and any case with CAL_OK = 1 but a width off by more than 3 LSB counted a failure
@@ -272,8 +272,8 @@ module tb_cal_sar #(
         if (cal_ok !== 1'b1) fail("C: CAL_OK = 0 after a reset mid-search");
         if (worst_dev(0, 7) > 1.5) fail("C: widths not within 1.5 LSB after a reset mid-search");
 
-        // ---- case K: the plant of bench/cosim.sp (its behavioural comparator), whose codes
-        //      that deck compares with its own (cal_ok 1 expected) ----
+        // ---- case K: a fixed plant, meant for bench/cosim.sp (not built yet) to compare its
+        //      codes with (cal_ok 1 expected) ----
         skew[0] = 0.0;  skew[1] = 7.0;   skew[2] = -9.0; skew[3] = 12.0;
         skew[4] = -4.0; skew[5] = 10.0;  skew[6] = -13.0; skew[7] = 5.0;
         off_lsb = 1.3;
@@ -282,8 +282,8 @@ module tb_cal_sar #(
         show_result("K", cycles);
         $display("K: codes %0d %0d %0d %0d %0d %0d %0d %0d", trim[3:0], trim[7:4], trim[11:8],
                  trim[15:12], trim[19:16], trim[23:20], trim[27:24], trim[31:28]);
-        if (cal_ok !== 1'b1) fail("K: CAL_OK = 0 on the plant of bench/cosim.sp");
-        if (worst_dev(0, 7) > 1.5) fail("K: widths not within 1.5 LSB on the plant of bench/cosim.sp");
+        if (cal_ok !== 1'b1) fail("K: CAL_OK = 0 on plant K");
+        if (worst_dev(0, 7) > 1.5) fail("K: widths not within 1.5 LSB on plant K");
 
         // ---- sweep ----
         nok = 0; nrail = 0; nbad = 0; nlate = 0; nsweep_ok = 0; wmax6 = 0.0; wmax7 = 0.0;
