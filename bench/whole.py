@@ -8,19 +8,24 @@ What it measures, and why this way:
      does nothing cannot pass: the figures that need a calibration are printed only when DONE and
      CAL_OK are high and the eight pulse widths with the searched codes agree within the timing
      residual budget (3 ps rms).
-  2. When DONE rises, two RF tones at f_LO + 30 and f_LO + 50 MHz start (0.1 Vpp differential
-     per tone at the IF, from the nominal gain); after a 10 ns guard, one 100 ns record gives
-     sideband_db (wanted over image in z = I + jQ, worst tone) and power_mw (supply power after
-     DONE, averaged over 30 whole LO cycles of the same transient).
-  3. Two more transients, run side by side, load the searched codes and the reset codes (all 8)
-     through the same buffers and measure HRR3 at 10 MHz IF (RF at f_LO + 10 MHz, then
-     3 f_LO + 10 MHz, equal amplitude): hrr3_cal_db and hrr3_raw_db. The searched-codes run also
-     gives the eight pulse widths at the switch gates.
+  2. The same transient goes on after DONE (the record times are fixed, from the logic's fixed
+     cycle count; the bench fails if DONE is not up by the first record): two RF tones at
+     f_LO + 30 and f_LO + 50 MHz (0.1 Vpp differential per tone at the IF, from the nominal gain)
+     give sideband_db (wanted over image in z = I + jQ, worst tone) and power_mw (supply power
+     after DONE over the same 100 ns record); then one tone at f_LO + 10 MHz and one at
+     3 f_LO + 10 MHz (equal amplitude) give hrr3_cal_db with the searched codes, and the eight
+     pulse widths at the switch gates. Each record is one 100 ns period of the 10 MHz grid,
+     after a 10 ns guard.
+  3. A second transient loads the reset codes (all 8) through the same buffers and measures
+     hrr3_raw_db the same way. Mismatch samples skip it: no row reads hrr3_raw_db there.
 Prints: sideband_db, power_mw, hrr3_cal_db, hrr3_pass, hrr3_raw_db, cal_ok, done_ns, code0..code7,
-width_rms_ps, if_vpp. Exits non-zero when a simulation fails or DONE never rises.
+width_rms_ps, if_vpp. Exits non-zero when a simulation fails or DONE is not up in time.
 
 Runs under signoff as a command bench: reads $SIGNOFF_HEADER (models, corner, seed),
-$SIGNOFF_NETLIST (the listed cells) and works in $SIGNOFF_DIR.
+$SIGNOFF_NETLIST (the listed cells) and works in $SIGNOFF_DIR. Each transient is one ngspice
+with one thread, run one after the other (signoff runs corners and samples side by side); KLU
+and device bypass keep the 2 us transient's run time down (the circuit switches at 1.2 GHz
+throughout, so the time step stays near 10 ps).
 """
 import os
 import re
@@ -38,11 +43,13 @@ F_LO = 300e6
 T_LO = 1 / F_LO
 
 # Calibration length, from rtl/cal_sar.sv: 2 + INIT_SETTLE + 3 + 33 (SETTLE + 3) = 524 ph0
-# cycles after reset release; the transient allows 40 cycles more for the clock chain's start.
+# cycles after reset release. The first record starts at T_A, six ph0 cycles later (the clock
+# chain's start takes about one); DONE must be up by then.
 CAL_CYCLES = 524
 T_RST = 5e-9
 T_GUARD = 10e-9
-T_STOP = T_RST + (CAL_CYCLES + 40) * T_LO + T_GUARD + post.T_REC + 5e-9
+T_A = T_RST + (CAL_CYCLES + 6) * T_LO
+T_STOP = T_A + 3 * (T_GUARD + 100e-9)
 
 # Nominal small-signal gain at 30 MHz IF (bench im3, tt: 0.0703, CL about 23 dB); the tones are
 # set to 0.05 V / gain each, and the IF level actually reached is printed as if_vpp.
@@ -90,47 +97,65 @@ def includes(run):
 
 IF_SAVE = "v(ifip) v(ifin) v(ifqp) v(ifqn) v(seg)"
 P_SAVE = " ".join(f"v(xdut.p{k})" for k in range(8))
-T_SAVE = " ".join(f"v(t{i})" for i in range(32))
-CAL_SAVE = f"v(ifip) v(ifin) v(ifqp) v(ifqn) v(done) v(cal_ok) i(vdd) {T_SAVE}"
+CAL_SAVE = f"{IF_SAVE} {P_SAVE} v(done) v(cal_ok) i(vdd)"
+OPTIONS = "option klu bypass=1"
+
+
+def seg_source(t0):
+    """Node seg: record index 0, 1, 2 in the three records after t0, -1 in the guards."""
+    g, r = T_GUARD, 100e-9
+    return (f"BSEG seg 0 V = (time < {t0 + g:.6g}) ? -1 : (time < {t0 + g + r:.6g}) ? 0 :\n"
+            f"+ (time < {t0 + 2 * g + r:.6g}) ? -1 : (time < {t0 + 2 * g + 2 * r:.6g}) ? 1 :\n"
+            f"+ (time < {t0 + 3 * g + 2 * r:.6g}) ? -1 : (time < {t0 + 3 * g + 3 * r:.6g}) ? 2 : -1")
 
 
 def cal_deck(run, vdd):
-    arf = 0.05 / GAIN_NOMINAL
-    return f"""whole, part 1: calibration from reset, then two tones after DONE
+    arf2 = 0.05 / GAIN_NOMINAL
+    t1, t2 = T_A + T_GUARD + 100e-9, T_A + 2 * (T_GUARD + 100e-9)
+    meas = "\n".join(f"meas tran code_t{i} find v(t{i}) at={T_A:.6g}" for i in range(32))
+    return f"""whole, part 1: calibration from reset, then two tones and the HRR3 tones
 {includes(run)}
 .include {ROOT}/bench/logic.spice
 * ---- planted skew (bench)
 {PLANTED_SKEW}
-* ---- RF: two tones once DONE is up (node done: the logic's DONE after its buffer)
-.param arf={arf:.6g} fa=330e6 fb=350e6
-BRF rfs 0 V = (v(done) > {vdd / 2}) ? arf*(sin(2*pi*fa*time) + sin(2*pi*fb*time + 0.7)) : 0
+* ---- RF after the calibration: two tones (record 0), f_LO + 10 MHz (record 1),
+* 3 f_LO + 10 MHz (record 2); nothing before T_A
+.param arf2={arf2:.6g} arf=0.2 flo=300e6 fif=10e6
+BRF rfs 0 V = (time < {T_A:.6g}) ? 0 : (time < {t1:.6g}) ?
++ arf2*(sin(2*pi*(flo+30e6)*time) + sin(2*pi*(flo+50e6)*time + 0.7)) :
++ (time < {t2:.6g}) ? arf*sin(2*pi*(flo+fif)*time) : arf*sin(2*pi*(3*flo+fif)*time)
+{seg_source(T_A)}
 .control
 set num_threads=1
-save {CAL_SAVE}
+{OPTIONS}
+save {CAL_SAVE} {" ".join(f"v(t{i})" for i in range(32))}
 tran 10p {T_STOP:.6g}
+{meas}
 write cal.raw {CAL_SAVE}
 .endc
 .end
 """
 
 
-def hrr_deck(run, title, codes):
-    params = " ".join(f"c{k}={c}" for k, c in enumerate(codes))
-    return f"""whole, {title}: HRR3 at 10 MHz IF with codes {codes}
+def raw_deck(run):
+    t0 = 40e-9 - T_GUARD
+    return f"""whole, part 2: HRR3 at 10 MHz IF with the reset codes
 {includes(run)}
 .include {ROOT}/bench/codes.spice
-.param {params}
+.param c0=8 c1=8 c2=8 c3=8 c4=8 c5=8 c6=8 c7=8
 * ---- planted skew (bench)
 {PLANTED_SKEW}
-.param flo=300e6 fif=10e6 arf=0.2 t0=40n trec=100n tg=10n
-BSEG seg 0 V = (time < t0) ? -1 : (time < t0+trec) ? 0 : (time < t0+trec+tg) ? -1 :
-+ (time < t0+2*trec+tg) ? 1 : -1
-BRF rfs 0 V = arf * ( (time < t0+trec+tg/2) ? sin(2*pi*(flo+fif)*time) : sin(2*pi*(3*flo+fif)*time) )
+.param arf=0.2 flo=300e6 fif=10e6
+BRF rfs 0 V = (time < {t0 + T_GUARD + 100e-9:.6g}) ? arf*sin(2*pi*(flo+fif)*time) :
++ arf*sin(2*pi*(3*flo+fif)*time)
+BSEG0 seg 0 V = (time < {t0 + T_GUARD:.6g}) ? -1 : (time < {t0 + T_GUARD + 100e-9:.6g}) ? 1 :
++ (time < {t0 + 2 * T_GUARD + 100e-9:.6g}) ? -1 : (time < {t0 + 2 * T_GUARD + 200e-9:.6g}) ? 2 : -1
 .control
 set num_threads=1
-save {IF_SAVE} {P_SAVE}
-tran 10p 255n
-write {title}.raw {IF_SAVE} {P_SAVE}
+{OPTIONS}
+save {IF_SAVE}
+tran 10p {t0 + 2 * T_GUARD + 200e-9:.6g}
+write raw.raw {IF_SAVE}
 .endc
 .end
 """
@@ -149,13 +174,20 @@ def finish(proc, run, name):
     log = open(os.path.join(run, f"{name}.log")).read()
     if re.search(r"^Error|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
         fail(f"ngspice reported an error on {name}.sp (see {name}.log)")
-    return m.read_raw(os.path.join(run, f"{name}.raw"))
+    return m.read_raw(os.path.join(run, f"{name}.raw")), log
 
 
-def searched_codes(v, t_done, vdd):
-    """Codes on the analog side (after the buffers), 10 ns after DONE."""
-    i = np.searchsorted(v["time"], t_done + T_GUARD)
-    bits = [v[f"v(t{i_})"][i] > vdd / 2 for i_ in range(32)]
+def searched_codes(log, vdd):
+    """Codes on the analog side (after the buffers) at T_A, from the deck's measures."""
+    bits = []
+    for i in range(32):
+        found = re.search(rf"^code_t{i}\s*=\s*(\S+)", log, re.M)
+        if not found:
+            fail(f"the measure of trim bit t{i} is missing from cal.log")
+        value = float(found.group(1))
+        if vdd * 0.1 < value < vdd * 0.9:
+            fail(f"trim bit t{i} is at {value:.3f} V at the first record, neither 0 nor 1")
+        bits.append(value > vdd / 2)
     return [sum(int(bits[4 * k + b]) << b for b in range(4)) for k in range(8)]
 
 
@@ -174,10 +206,15 @@ def widths_ps(t, r, vdd):
     return out
 
 
-def hrr3(v):
-    t, r0 = post.record(v, 0, post.IF_NAMES)
-    _, r3 = post.record(v, 1, post.IF_NAMES)
-    return t, r0, m.hrr_db(t, post.z_of(r0), post.z_of(r3), 10e6)
+def hrr3(v, k_fund, k_harm):
+    t, r0 = post.record(v, k_fund, post.IF_NAMES)
+    _, r3 = post.record(v, k_harm, post.IF_NAMES)
+    return t, m.hrr_db(t, post.z_of(r0), post.z_of(r3), 10e6)
+
+
+def is_mismatch_sample():
+    """A mismatch sample run: the header switches the kit's mismatch on."""
+    return re.search(r"MC_MM_SWITCH\s*=\s*1", open(os.environ["SIGNOFF_HEADER"]).read()) is not None
 
 
 def main():
@@ -189,34 +226,38 @@ def main():
         fail("iverilog failed on rtl/cal_sar.sv")
     write_stdcells(os.path.join(run, "stdcells.spice"))
 
-    cal = start(run, "cal", cal_deck(run, vdd))
-    raw = start(run, "raw", hrr_deck(run, "raw", [8] * 8))
-    v = finish(cal, run, "cal")
-
+    # one ngspice at a time: signoff runs corners and samples side by side, one core each
+    v, log = finish(start(run, "cal", cal_deck(run, vdd)), run, "cal")
     t = v["time"]
     up = np.nonzero(v["v(done)"] > vdd / 2)[0]
     if up.size == 0:
-        raw.kill()
         fail(f"DONE never rose within {T_STOP * 1e9:.0f} ns of simulated time")
     t_done = t[up[0]]
+    if t_done > T_A:
+        fail(f"DONE rose at {t_done * 1e9:.1f} ns, after the first record's start "
+             f"({T_A * 1e9:.1f} ns)")
     cal_ok = int(v["v(cal_ok)"][-1] > vdd / 2)
-    codes = searched_codes(v, t_done, vdd)
-    cal_run = start(run, "cal_codes", hrr_deck(run, "cal_codes", codes))
+    codes = searched_codes(log, vdd)
 
-    # two tones after DONE: seg is 0 from DONE on; the record starts after the guard
-    tr, rec = record_after(v, t_done + T_GUARD)
+    # record 0: two tones after DONE, with the supply current
+    supply = "i(vdd)" if "i(vdd)" in v else "vdd#branch"
+    tr, rec = post.record(v, 0, post.IF_NAMES + [supply])
     z = post.z_of(rec)
     sideband = m.sideband_db(tr, z, [30e6, 50e6])
     if_vpp = 2 * min(abs(m.tone(tr, z, 30e6)), abs(m.tone(tr, z, 50e6)))
-    power_mw = vdd * -float(np.mean(rec["i(vdd)"])) * 1e3
+    power_mw = vdd * -float(np.mean(rec[supply])) * 1e3
 
-    _, _, hrr3_raw = hrr3(finish(raw, run, "raw"))
-    vc = finish(cal_run, run, "cal_codes")
-    tc, rc, hrr3_cal = hrr3(vc)
-    _, rp = post.record(vc, 0, [f"v(xdut.p{k})" for k in range(8)])
+    # records 1 and 2: HRR3 with the searched codes; pulse widths over record 1
+    tc, hrr3_cal = hrr3(v, 1, 2)
+    _, rp = post.record(v, 1, [f"v(xdut.p{k})" for k in range(8)])
     w = widths_ps(tc, rp, vdd)
     width_rms = float(np.std(w))
     valid = cal_ok == 1 and width_rms <= RESIDUAL_RMS_PS
+
+    hrr3_raw = None
+    if not is_mismatch_sample():
+        vr, _ = finish(start(run, "raw", raw_deck(run)), run, "raw")
+        _, hrr3_raw = hrr3(vr, 1, 2)
 
     print(f"done_ns = {t_done * 1e9:.2f}")
     print(f"cal_ok = {cal_ok}")
@@ -225,7 +266,10 @@ def main():
     print(f"width_rms_ps = {width_rms:.3f}")
     print(f"width_min_ps = {min(w):.2f}")
     print(f"width_max_ps = {max(w):.2f}")
-    print(f"hrr3_raw_db = {hrr3_raw:.3f}")
+    if hrr3_raw is None:
+        print("hrr3_raw_db: not measured in a mismatch sample (no row reads it there)")
+    else:
+        print(f"hrr3_raw_db = {hrr3_raw:.3f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"if_vpp = {if_vpp:.4f}")
     print(f"hrr3_pass = {int(valid and hrr3_cal >= HRR3_MISMATCH_MIN)}")
@@ -236,19 +280,6 @@ def main():
     else:
         print("calibration not valid (CAL_OK low or widths beyond the residual budget): "
               "hrr3_cal_db and sideband_db are not printed")
-
-
-def record_after(v, t0):
-    """A 100 ns record of the IF outputs and the supply current from t0."""
-    t = v["time"]
-    if t[-1] < t0 + post.T_REC:
-        fail(f"the transient ends {(t0 + post.T_REC - t[-1]) * 1e9:.1f} ns before the record does")
-    supply = "i(vdd)" if "i(vdd)" in v else "vdd#branch"
-    out = {}
-    for name in post.IF_NAMES + [supply]:
-        tu, out[name] = m.uniform(t, v[name], t0, t0 + post.T_REC, post.N_REC)
-    out["i(vdd)"] = out[supply]
-    return tu, out
 
 
 if __name__ == "__main__":

@@ -1,19 +1,44 @@
 * clkgen: the clock chain of cattail-mixer (level above the cells; .include'd by decks).
-* ckrx -> CK/CKB; johnson A on CK gives ph0 ph2 ph4 ph6, johnson B on CKB gives ph1 ph3
-* ph5 ph7 (ph_k high from 45k to 45k+180 degrees of the 300 MHz LO); rstsync retimes
-* RST_N (A's reset rb, then B's rbb from A's state) and monitors the A/B order; 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB,
-* code 8 mid-code, a higher code delays both edges); 8 pgate: p_k = ph'_k AND ph'_(k+5)
-* AND RUN; 8 swdrv -> P0..P7 (active high). Every line carries the same two tap cells:
-* a clkbuf_2 (line 0's is CLK, the logic's clock; the others' outputs are unloaded) and
-* a buf_1 (lines 0, 1, 3 feed the order monitor; the others are unloaded).
+* ckrx -> CK/CKB; johnson A on CK gives ph0 ph2 ph4 ph6; counter B is two follower latches
+* (blatch) open while CKB is high, so ph1 and ph3 are ph0 and ph2 half a 1.2 GHz period later
+* and ph5, ph7 their complements (ph_k high from 45k to 45k+180 degrees of the 300 MHz LO).
+* B follows A by construction, at any reset-release phase and with no set-up time to meet.
+* rstsync retimes RST_N into the counters' reset RB, monitors the order and raises RUN;
+* 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB, code 8 mid-code, a higher code delays
+* both edges); 8 pgate: p_k = ph'_k AND ph'_(k+5) AND RUN; 8 swdrv -> P0..P7 (active high).
+* Every line carries the same two tap cells: a clkbuf_2 (line 0's is CLK, the logic's clock;
+* the others' outputs are unloaded) and a buf_1 (lines 0, 1, 3 feed the order monitor; the
+* others are unloaded).
 .subckt clkgen CKP CKN RST_N T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 P0 P1 P2 P3 P4 P5 P6 P7 CLK RUN VDD VSS
 XRX CKP CKN ck ckb VDD VSS ckrx
 * est. wire: clock trunk to six flops, about 150 um per side
 Cwck ck VSS 10f
 Cwckb ckb VSS 10f
 XJA ck ckb rb ph0 ph2 ph4 ph6 VDD VSS johnson
-XJB ckb ck rbb ph1 ph3 ph5 ph7 VDD VSS johnson
-XRS RST_N ck ckb ph0 ph2 m0 m1 m3 rb rbb RUN VDD VSS rstsync
+* counter B: two follower latches on CKB (blatch: open while CKB is high), each fed by a
+* complementary pair of A: ph1 = ph0 and ph3 = ph2 half a 1.2 GHz period later
+XF1 ph0 ph4 ckb ck rb ph1 ph5 VDD VSS blatch
+XF3 ph2 ph6 ckb ck rb ph3 ph7 VDD VSS blatch
+* loads: each A output now carries one master input (X1, X2 of A, or A's own dummy) and one
+* latch input; B's four outputs carry the same as dummies (c2dff master input: pfet 1.5 um,
+* nfet 1.2 um; blatch input: pfet 2.4 um, nfet 1.2 um), so all eight phases see one fan-out
+XDM1P VDD ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDM1N VSS ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDL1P VDD ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XDL1N VSS ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDM3P VDD ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDM3N VSS ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDL3P VDD ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XDL3N VSS ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDM5P VDD ph5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDM5N VSS ph5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDL5P VDD ph5 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XDL5N VSS ph5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDM7P VDD ph7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDM7N VSS ph7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDL7P VDD ph7 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XDL7N VSS ph7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XRS RST_N ck ckb m0 m1 m3 rb RUN VDD VSS rstsync
 XB0 ph0 l0 T0 T1 T2 T3 VDD VSS phbuf
 XB1 ph1 l1 T4 T5 T6 T7 VDD VSS phbuf
 XB2 ph2 l2 T8 T9 T10 T11 VDD VSS phbuf

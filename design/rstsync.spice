@@ -1,21 +1,14 @@
 * rstsync: reset retimer and order monitor of the clock chain.
 * - RST_N low clears everything at once (asynchronous assertion).
-* - Release: two c2dff on the rising edge of CKB (second stage for metastability) give
-*   johnson A's reset RB. Johnson B's reset RBB is released from A's own state: a c2dff on
-*   the rising edge of CKB sets RBB at the first CKB edge at which A is in state 00 (QA0 =
-*   QA2 = 0) and keeps it set (D = RBB or A00) until RB falls. A leaves 00 at the next CK
-*   edge and B, whose master opens at that CK edge, takes the CKB edge after it: B lags A by
-*   45 degrees whatever the delay from CKB to RB. (Releasing both counters from one RB needs
-*   RB to rise and A's master to write within the 417 ps from a CKB edge to the next CK edge;
-*   at ss_cold that took about 500 ps, B took the first edge, and the order monitor reset the
-*   chain again at the same phase, for ever.) QA0, QA2 are A's flop outputs (ph0, ph2), read
-*   417 ps after the CK edge that moves them.
+* - Release: two c2dff on the rising edge of CKB (second stage for metastability) give the
+*   counters' reset RB. Counter B follows counter A (clkgen), so the release phase does not set
+*   their order.
 * - Order monitor: a c2dff clocked by PH0 samples PH1 OR PH3; in the right order both are
 *   low at PH0's rise. If not, err clears the retimer, RB falls, the counters reset, RB
 *   clears err, and the retimer releases again two CKB edges later.
 * - RUN: three c2dff on PH0 (held in reset by RB) rise after three LO cycles, i.e. after
 *   two passed order checks; any re-reset drops RUN at once.
-.subckt rstsync RST_N CK CKB QA0 QA2 PH0 PH1 PH3 RB RBB RUN VDD VSS
+.subckt rstsync RST_N CK CKB PH0 PH1 PH3 RB RUN VDD VSS
 * rstb = not RST_N (minimum inverter: static input)
 XI1P rstb RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI1N rstb RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,24 +25,6 @@ XB1P rbn s2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XB1N rbn s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB2P RB rbn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB2N RB rbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* B's release: a00 = NOR(QA0, QA2) (A in state 00); dbb = RBB_q OR a00; flop on CKB rising,
-* cleared by RB (so by RST_N and by an order error); minimum gates (static timing, 417 ps)
-XA1P x3 QA0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2P a00 QA2 x3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA1N a00 QA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA2N a00 QA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA3P x4 a00 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA4P nbb bq x4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA3N nbb a00 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA4N nbb bq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA5P dbb nbb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XA5N dbb nbb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSB dbb CKB CK RB bq bqb VDD VSS c2dff
-* RBB buffer for johnson B's two flops: as RB's
-XB5P rbbn bq VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB5N rbbn bq VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XB6P RBB rbbn VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XB6N RBB rbbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * PH0 complement for the PH0-clocked flops (300 MHz: one inverter of skew is harmless)
 XI2P ph0b PH0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XI2N ph0b PH0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
