@@ -1,6 +1,7 @@
 # cattail-mixer: build, test and sign-off entry points (run from the project root).
 #   make test      measurement code, model and logic tests (pytest)
 #   make whole     the whole circuit from reset at typical, calibrating and down-converting
+#                  (signoff/local.toml: time-outs multiplied; about an hour on one thread)
 #   make signoff   every check of signoff/cattail.toml (the last line is the verdict)
 #   make sweep-*   longer runs whose results are recorded in docs/sweeps/
 SIGNOFF ?= signoff
@@ -13,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 whole:
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+	$(SIGNOFF) sim signoff/local.toml whole --corner tt --samples 0
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

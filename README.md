@@ -5,15 +5,16 @@ cattail-mixer is a passive eight-phase harmonic-reject I/Q down-conversion mixer
 eight" core weights three 45-degree-spaced square waves 1 : sqrt2 : 1 in the voltage domain, so
 the third and fifth LO harmonics cancel; the nfet switches hang from ground-referenced nodes and
 exactly one switch per output conducts at any instant. The 300 MHz LO comes on chip from a
-differential 1.2 GHz clock through two C2MOS Johnson counters, NAND-gated into eight 12.5 %
+differential 1.2 GHz clock through a C2MOS Johnson counter on CK and two follower latches on
+CKB (the other four phases, half a clock period later), NAND-gated into eight 12.5 %
 pulses, each line with a 4-bit capacitor trim that a start-up search (rtl/cal_sar.sv) sets from
 an RC duty detector and a StrongARM comparator. The outputs drive 0.15 pF differential ADC
 inputs directly.
 
 ```
- CKP,CKN -> ckrx -> CK,CKB -> johnson A (CK)  -> ph0 ph2 ph4 ph6 -+
- RST_N -> rstsync (A's reset, then B's from A's state, order monitor)
-                           -> johnson B (CKB) -> ph1 ph3 ph5 ph7 -+
+ CKP,CKN -> ckrx -> CK,CKB -> johnson A (CK)      -> ph0 ph2 ph4 ph6 -+
+                              2 x blatch (CKB, fed by A) -> ph1 ph3 ph5 ph7 -+
+ RST_N -> rstsync (counters' reset RB, order monitor PH0/PH1/PH3, RUN)
  T[31:0] -> 8 x phbuf + trim4 -> 8 x pgate (NAND only, RUN) -> 8 x swdrv -> P0..P7
                                                                       |
         RFP,RFN -> core (kill one of eight, 32 switches) -> IFIP IFIN IFQP IFQN (0.15 pF diff.)
@@ -23,21 +24,29 @@ inputs directly.
 
 ## Results
 
-First cut, not signed off: the last line of `signoff run signoff/cattail.toml` has not been
-read for this version. Every row not met, and every part not built, is in `signoff/pending`.
+First cut, not signed off. Every row not met, and every part not built, is in `signoff/pending`,
+which CI prints. All figures below are on the schematic (no layout yet), from
+`signoff sim signoff/cattail.toml BENCH --corner C` runs of this version unless said otherwise.
 
-| figure | value | run | view |
-|---|---|---|---|
-| clock chain: pulse widths, gaps (vdd/2), edge 10-90 % | 394-407 ps, 12.7-19.5 ps, 53 ps | `signoff sim signoff/cattail.toml pulses --corner tt` | schematic |
-| same at ff_hot | 394-405 ps, 14.2-19.8 ps, 49 ps | pulses, ff_hot | schematic |
-| same at ss_cold | 394-426 ps, -1.4-20.2 ps (not met: gap budget 5-25 ps) | pulses, ss_cold | schematic |
-| clock-chain power | 3.32 mW | pulses, tt | schematic |
-| comparator offset, resolve time (0.5 LSB) | -0.0006 mV, 1175 ps | `signoff sim signoff/cattail.toml cmp --corner tt` | schematic |
-| HRR3 / HRR5 at reset codes, core with ideal pulses | 59.4 / 66.7 dB | core DC/HRR runs of the core's design (docs/design-notes.md) | schematic, ideal pulses |
-| whole circuit: sideband_db, hrr3_cal_db, power_mw | not measured yet | `make whole` | schematic |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
+|---|---|---|---|---|---|---|
+| conversion loss (dB) | 22.75 | 22.75 | CONV_SSH | CONV_FFH | <= 25 | conv |
+| IF bandwidth, 0.15 pF diff. (MHz) | 214 | 172 | IFBW_SSH | IFBW_FFH | >= 100 | ifbw |
+| IM3 at 0.1 Vpp/tone IF (dBc) | -93.6 | IM3_SSC | IM3_SSH | IM3_FFH | <= -50 | im3 |
+| lowest live branch node at that level (V) | -0.10 | | | | budget >= +0.1 | im3 |
+| HRR3 / HRR5 at reset codes (dB) | 43.0 / 43.0 | HRR_SSC | HRR_SSH | HRR_FFH | HRR5 >= 34 | hrr |
+| start-up, worst of 8 cases (ns) | 12.9 | 14.2 | 14.2 | SU_FFH | <= 100 | startup |
+| pulse widths (ps) | 389-403 | 393-412 | 364-379 | 390-402 | | pulses |
+| pulse gaps at vdd/2 (ps) | 16.0-24.9 | 6.1-20.3 | 39.0-50.8 | 17.2-24.3 | budget 5-25 | pulses |
+| pulse edge 10-90 % (ps) | 53 | 70 | | | budget <= 60 at ss_cold | pulses |
+| clock-chain power (mW) | 3.27 | 2.55 | | | | pulses |
+| trim LSB, range (ps), monotonic | 5.30, 79.4, yes | | | | LSB about 5 at tt | trim |
+| whole circuit from reset (tt) | WHOLE_TT | | | | sideband >= 30 dB | whole (make whole) |
 
-The pulses figures come from bench/pulses.sp with the real core as load, run before its
-measurement section was last reworked; the reworked deck has not yet completed a run at tt.
+Empty cells have not been run for this version; CI (`signoff run`) runs every row at every
+corner. The whole-circuit bench takes WHOLE_MIN min on one thread at tt against its budget of
+8 min, so sign-off stops it at 8 min and its rows stay open (docs/design-notes.md,
+"whole-circuit bench"); its tt figures come from `make whole`.
 
 ## Use
 
@@ -45,7 +54,8 @@ Tools the project needs: the machine's `signoff` command (the sign-off; its last
 verdict, and only SIGNOFF PASS is signed off), ngspice 45 with d_cosim, Icarus Verilog, Python 3
 with numpy, scipy and pytest (`.ci/run` installs the Python packages, pinned).
 
-    make whole    # the whole circuit from reset at typical: calibration, two tones, HRR; prints its figures
+    make whole    # the whole circuit from reset at typical: calibration, two tones, HRR3; prints its figures
+                  # (signoff/local.toml: the same configuration with time-outs multiplied; about an hour)
     make test     # measurement code and calibration-logic tests (pytest)
 
 `make signoff` runs every check; `.ci/run` is CI (tests, then the whole sign-off).

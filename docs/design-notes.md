@@ -49,7 +49,25 @@ does not fit in the 417 ps to the next CK edge. B's master, open while CK is hig
 Every retry came back at the same phase. Fix: B is released from A's own state: a flop on CKB
 sets B's reset release (RBB) at the first CKB edge at which A is in state 00, and holds it; B
 then takes the CKB edge right after A's first CK edge, whatever the delay from CKB to RB.
-rstsync gained the ports QA0, QA2 (A's flop outputs) and RBB for this.
+rstsync gained the ports QA0, QA2 (A's flop outputs) and RBB for this. (Replaced: see the next
+note.)
+
+**With B released from A's state, the chain never started at tt (benches startup, conv and
+pulses: RUN low, the IF silent).** Cause: the flop that released B sampled NOR(QA0, QA2) on the
+CKB edge 417 ps after the CK edge that moved A; A's output takes about 160 ps at tt, and the
+NOR, OR and inverter in front of the flop's master did not settle in the 257 ps left. The flop
+read A as still in state 00, B started one CKB period late (ph1 135 degrees after ph0), the order
+monitor reset the chain, and every retry came back at the same phase. Any counter B with its
+own state has this hand-over somewhere. A follower had it as well: a c2dff on CKB sampling ph0
+missed ph0's falling edge at ss_cold (A's output 200 ps after CK, 203 ps left for B's master).
+Fix: counter B is two latches (blatch, the slave half of c2dff) open while CKB is high, fed by
+A's complementary outputs. A moves while they hold, and they pass A's new state at the next CKB
+edge, so B is A half a period later by construction: no start-up order, no set-up time; a late
+A edge is passed late, never lost. rstsync lost the B-release logic and is back to the
+architecture's ports (RST_N CK CKB PH0 PH1 PH3 RB RUN VDD VSS); the order monitor stays.
+Each A output carries one master input and one latch input, and B's outputs carry the same as
+dummies. At ss_cold (a 22 ns transient from the pulses deck): ph0 to ph1 412 ps, ph1 to ph2
+431 ps, RUN at 16.7 ns, no order error.
 
 **Pulses 560 ps wide, overlapping by 140 ps, edges 98 ps (bench pulses, tt, first run with the
 real core as load).** Cause: each stage stretched the high time: the line buffer's first
