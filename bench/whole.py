@@ -49,7 +49,7 @@ CAL_CYCLES = 524
 T_RST = 5e-9
 T_GUARD = 10e-9
 T_A = T_RST + (CAL_CYCLES + 6) * T_LO
-T_STOP = T_A + 3 * (T_GUARD + 100e-9)
+T_STOP = T_A + 3 * (T_GUARD + 100e-9) + 1e-9   # 1 ns past the last record's end
 
 # Nominal small-signal gain at 30 MHz IF (bench im3, tt: 0.0703, CL about 23 dB); the tones are
 # set to 0.05 V / gain each, and the IF level actually reached is printed as if_vpp.
@@ -191,13 +191,20 @@ def searched_codes(log, vdd):
     return [sum(int(bits[4 * k + b]) << b for b in range(4)) for k in range(8)]
 
 
+def crossings(t, y, level):
+    """Rising and falling crossing times of y through level, linearly interpolated."""
+    above = y > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
+    rising = above[idx + 1]
+    return tc[rising], tc[~rising]
+
+
 def widths_ps(t, r, vdd):
     """Mean high time of each pulse line at vdd/2 over the record, in ps."""
     out = []
     for k in range(8):
-        p = r[f"v(xdut.p{k})"] > vdd / 2
-        rises = t[1:][p[1:] & ~p[:-1]]
-        falls = t[1:][~p[1:] & p[:-1]]
+        rises, falls = crossings(t, r[f"v(xdut.p{k})"], vdd / 2)
         if rises.size < 10 or falls.size < 10:
             raise m.MeasureError(f"pulse line {k} does not switch in the record")
         falls = falls[falls > rises[0]]

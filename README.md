@@ -30,23 +30,31 @@ which CI prints. All figures below are on the schematic (no layout yet), from
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| conversion loss (dB) | 22.75 | 22.75 | CONV_SSH | CONV_FFH | <= 25 | conv |
-| IF bandwidth, 0.15 pF diff. (MHz) | 214 | 172 | IFBW_SSH | IFBW_FFH | >= 100 | ifbw |
-| IM3 at 0.1 Vpp/tone IF (dBc) | -93.6 | IM3_SSC | IM3_SSH | IM3_FFH | <= -50 | im3 |
+| conversion loss (dB) | 22.75 | 22.75 | 23.19 | 22.76 | <= 25 | conv |
+| IF bandwidth, 0.15 pF diff. (MHz) | 214 | 172 | 157 | 273 | >= 100 | ifbw |
+| IM3 at 0.1 Vpp/tone IF (dBc) | -93.6 | -86.3 | -77.8 | IM3_FFH | <= -50 | im3 |
 | lowest live branch node at that level (V) | -0.10 | | | | budget >= +0.1 | im3 |
-| HRR3 / HRR5 at reset codes (dB) | 43.0 / 43.0 | HRR_SSC | HRR_SSH | HRR_FFH | HRR5 >= 34 | hrr |
-| start-up, worst of 8 cases (ns) | 12.9 | 14.2 | 14.2 | SU_FFH | <= 100 | startup |
+| HRR3 / HRR5 at reset codes (dB) | 43.0 / 43.0 | HRR_SSC | 38.3 / 42.9 | HRR_FFH | HRR5 >= 34 | hrr |
+| start-up, worst of 8 cases (ns) | 12.9 | 14.2 | 14.2 | 12.7 | <= 100 | startup |
 | pulse widths (ps) | 389-403 | 393-412 | 364-379 | 390-402 | | pulses |
 | pulse gaps at vdd/2 (ps) | 16.0-24.9 | 6.1-20.3 | 39.0-50.8 | 17.2-24.3 | budget 5-25 | pulses |
 | pulse edge 10-90 % (ps) | 53 | 70 | | | budget <= 60 at ss_cold | pulses |
 | clock-chain power (mW) | 3.27 | 2.55 | | | | pulses |
 | trim LSB, range (ps), monotonic | 5.30, 79.4, yes | | | | LSB about 5 at tt | trim |
-| whole circuit from reset (tt) | WHOLE_TT | | | | sideband >= 30 dB | whole (make whole) |
+| detector ripple at the strobe (LSB), settling (ns) | 0.40, 70.2 | | | | budget 0.15, 40 | ddet |
+| detector STRB to STB, worst SEL (ns) | 3.54 | | | | | ddet |
+| comparator resolve time, 0.5 LSB (ps) | | 2958 | | | | cmp |
+| whole circuit from reset (tt): DONE, CAL_OK, codes | 1751 ns, 0, 8 1 6 0 0 7 1 6 | | | | CAL_OK 1 | whole (see below) |
+| same: widths rms, HRR3 with searched codes, sideband, power | 12.9 ps, 40.9 dB, 45.7 dB, 3.28 mW | | | | 3 ps; 34 dB; 30 dB; 6 mW | whole |
+| calibration logic through OpenROAD: route violations, setup, hold slack (ns) | 0, -7.729, +0.117 | | | | 0, >= 0, >= 0 | flow |
 
 Empty cells have not been run for this version; CI (`signoff run`) runs every row at every
-corner. The whole-circuit bench takes WHOLE_MIN min on one thread at tt against its budget of
+corner. The whole-circuit bench takes 70 min on one thread at tt against its budget of
 8 min, so sign-off stops it at 8 min and its rows stay open (docs/design-notes.md,
-"whole-circuit bench"); its tt figures come from `make whole`.
+"whole-circuit bench"). Its tt figures come from one run of bench/whole.py with signoff's tt
+header and netlist, whose last record ended 10 ps after the transient (fixed since; the figures
+were read from its raw file with that record taken 20 ps earlier). The calibration does not work
+yet: it railed two lines, so CAL_OK is low and the calibrated figures are not printed.
 
 ## Use
 

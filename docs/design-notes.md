@@ -78,3 +78,40 @@ pfet 6 um, NAND3 pfets 3 um and NAND2 nfets 4 um, swdrv 8/4 then 24/10 um. Same 
 widths 394-407 ps, gaps 12.7-19.5 ps at vdd/2, edge 53 ps, clock chain 3.32 mW; ff_hot: gaps
 14.2-19.8 ps, edge 49 ps. At ss_cold (after the release fix) one gap is -1.4 ps and the widths
 spread 394-426 ps: not met yet (gap budget 5-25 ps at every corner).
+
+## whole-circuit bench
+
+**The whole-circuit bench takes about 70 minutes on one thread at tt, against a budget of 8
+(R10).** Measured on this version: the calibration transient (2.1 us of
+simulated time, to the end of the HRR3 records) took 3,848 s (64 min) at tt on one thread, with
+seven other simulations running on the machine's eight cores; the reset-code HRR3 transient
+(250 ns) adds about 8 min more at the same rate (an estimate, not run in that session). Cause: the circuit has
+about 1,350 MOSFETs (clock chain 750, detector 320, logic output buffers 170, core 48, comparator
+23) and about 8,000 circuit equations with the kit's models, and something switches at 1.2 GHz
+throughout, so the time step stays near its 10 ps cap (8.7 ps on average, 3.8 Newton iterations
+a step, about 20 ms a step). One ngspice profile (20 ns of the calibration deck at tt): 2,302
+steps, 8,731 iterations, 31 s of device evaluation, 8 s of matrix factoring, 35 s of netlist
+expansion. The calibration itself needs 524 LO cycles (1.75 us: 33 decisions, each after the
+architecture's 12 LO cycles of settling), so at about 1.7 s a simulated nanosecond the budget
+cannot be met by simulator options: KLU cut the factoring time by about half and device bypass
+the evaluation by about a fifth (both used now); a larger step cap gave fewer steps but more
+iterations a step; method=gear, trtol and abstol changes gave nothing. What was done: the
+searched-codes HRR3 runs on in the calibration transient (no second start of the clock chain),
+the two-tone record and the HRR3 records follow DONE at fixed times (six LO cycles of margin),
+and mismatch samples skip the reset-code HRR3 run, which no row reads there. Not fixed: 24 runs
+of this length (4 corners and 20 mismatch samples) need about 3.5 hours on 8 cores, so
+`signoff/cattail.toml` keeps the bench's 8-minute budget as its time-out and the whole-circuit
+rows stay open; `make whole` runs it at tt with the time-outs multiplied (signoff/local.toml).
+Meeting the budget needs a circuit or simulation about nine times cheaper, for example a
+detector with far fewer devices (its decoder alone is 150) and a shorter settling rule.
+
+**The calibration railed two lines at tt (whole, the run above): CAL_OK 0, codes 8 1 6 0 0 7 1 6,
+widths rms 12.9 ps after it.** Not fixed yet. The four forward steps (lines 3, 6, 1, 4) ended at
+codes 0, 1, 1, 0, as if the comparator had read "narrower than the mean" on almost every
+decision; the back steps ended near mid-code. Two findings of the block benches bear on it: the
+detector settles in 70 ns at tt (bench ddet) where the logic waits 40 ns (12 LO cycles), and the
+request-to-strobe delay (3.54 ns at tt) plus the comparator's resolve time leaves little of the
+6.67 ns to the ph0 edge at which the logic samples CMP (review case 2). The run saved no
+comparator or strobe waveform, so which of these (or another cause) rails the search is not
+known yet; the next step is a short deck of the first step's decisions with CMP, STB and X-Y
+saved.
