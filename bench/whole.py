@@ -55,10 +55,12 @@ T_STOP = T_A + 3 * (T_GUARD + 100e-9) + 1e-9   # 1 ns past the last record's end
 # set to 0.05 V / gain each, and the IF level actually reached is printed as if_vpp.
 GAIN_NOMINAL = 0.0703
 
-# The planted skew: extra load on the trim node of line 3 (phbuf XB3, node N): about 18 fF, four
-# trim units' worth (about 4 LSB, 20 ps at tt), a known skew the search must remove (cap_mim_m3_1,
-# as the trim units are).
-PLANTED_SKEW = "XPLANT xdut.xclk.xb3.n 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3"
+# The planted skew: extra load on the trim node of line 3 (phbuf XB3, node N), a 2 x 2 um
+# cap_mim_m3_1 (about 9 fF): +14.8 ps of line-3 delay at mid-code at tt (trim deck with the same
+# capacitor: 149.4 against 134.6 ps), about 2.8 LSB, a known skew the search must remove. A
+# 3 x 3 um capacitor gave +31 ps (5.9 LSB), which with the odd lines' own offset left line 3 at
+# the end of its range (code 0) and the search railed.
+PLANTED_SKEW = "XPLANT xdut.xclk.xb3.n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 
 RESIDUAL_RMS_PS = 3.0      # timing residual budget after calibration (architecture, HRR3 split)
 HRR3_MISMATCH_MIN = 30.0   # the mismatch row's per-sample bar, for hrr3_pass

@@ -54,7 +54,9 @@ corner. The whole-circuit bench takes 70 min on one thread at tt against its bud
 "whole-circuit bench"). Its tt figures come from one run of bench/whole.py with signoff's tt
 header and netlist, whose last record ended 10 ps after the transient (fixed since; the figures
 were read from its raw file with that record taken 20 ps earlier). The calibration does not work
-yet: it railed two lines, so CAL_OK is low and the calibrated figures are not printed.
+yet: it railed two lines, so CAL_OK is low and the calibrated figures are not printed. The
+bench's planted skew (31 ps on line 3) had used the whole trim range; it is now 15 ps
+(docs/design-notes.md).
 
 ## Use
 

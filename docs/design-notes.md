@@ -106,12 +106,17 @@ Meeting the budget needs a circuit or simulation about nine times cheaper, for e
 detector with far fewer devices (its decoder alone is 150) and a shorter settling rule.
 
 **The calibration railed two lines at tt (whole, the run above): CAL_OK 0, codes 8 1 6 0 0 7 1 6,
-widths rms 12.9 ps after it.** Not fixed yet. The four forward steps (lines 3, 6, 1, 4) ended at
-codes 0, 1, 1, 0, as if the comparator had read "narrower than the mean" on almost every
-decision; the back steps ended near mid-code. Two findings of the block benches bear on it: the
-detector settles in 70 ns at tt (bench ddet) where the logic waits 40 ns (12 LO cycles), and the
-request-to-strobe delay (3.54 ns at tt) plus the comparator's resolve time leaves little of the
-6.67 ns to the ph0 edge at which the logic samples CMP (review case 2). The run saved no
-comparator or strobe waveform, so which of these (or another cause) rails the search is not
-known yet; the next step is a short deck of the first step's decisions with CMP, STB and X-Y
-saved.
+widths rms 12.9 ps after it.** Cause: the bench's planted skew was larger than intended, not a
+fault of the detector. A 260 ns deck of the same circuit at tt with X, Y, STB, CMP, P0 and P3
+saved (the first four decisions of step 1, line 3, direct) gave one strobe per request, CMP
+following X - Y, and at line-3 codes 8, 4, 2 and 1: p3 29.3, 12.6 and 3.2 ps narrower and 1.7 ps
+wider than p0, X - Y -19.3, -10.8, -4.9 and -3.4 mV. That is a straight line of 0.51 mV a ps
+(2.7 mV a LSB) through -4.3 mV at p3 = p0, i.e. zero where p3 is about 8 ps wider than p0, near
+the mean of the eight widths (the odd lines are wider at tt, bench pulses). So the detector read
+the widths right, and p3 reached the mean only at about code 0: the 3 x 3 um capacitor added
+31 ps to line 3 (trim deck with the same capacitor on node N: 165.8 against 134.6 ps at code 8),
+5.9 LSB where 4 was intended, and on top of the line's own offset that used the whole range.
+The later steps, each on a pulse whose other edge line 3 had moved, followed it towards their
+rails. Fix: the plant is now 2 x 2 um, +14.8 ps (2.8 LSB) in the same trim deck. Still open
+beside it: bench ddet's settling (70 ns against the 40 ns the logic waits) and ripple (0.40 LSB
+against 0.15).
