@@ -156,7 +156,7 @@ BSEG0 seg 0 V = (time < {t0 + T_GUARD:.6g}) ? -1 : (time < {t0 + T_GUARD + 100e-
 set num_threads=1
 {OPTIONS}
 save {IF_SAVE}
-tran 10p {t0 + 2 * T_GUARD + 200e-9:.6g}
+tran 10p {t0 + 2 * T_GUARD + 200e-9 + 1e-9:.6g}
 write raw.raw {IF_SAVE}
 .endc
 .end

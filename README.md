@@ -44,19 +44,18 @@ which CI prints. All figures below are on the schematic (no layout yet), from
 | detector ripple at the strobe (LSB), settling (ns) | 0.40, 70.2 | | | | budget 0.15, 40 | ddet |
 | detector STRB to STB, worst SEL (ns) | 3.54 | | | | | ddet |
 | comparator resolve time, 0.5 LSB (ps) | | 2958 | | | | cmp |
-| whole circuit from reset (tt): DONE, CAL_OK, codes | 1751 ns, 0, 8 1 6 0 0 7 1 6 | | | | CAL_OK 1 | whole (see below) |
-| same: widths rms, HRR3 with searched codes, sideband, power | 12.9 ps, 40.9 dB, 45.7 dB, 3.28 mW | | | | 3 ps; 34 dB; 30 dB; 6 mW | whole |
+| whole circuit from reset (tt): DONE, CAL_OK, codes | 1751 ns, 0, 8 4 7 5 3 9 5 8 | | | | CAL_OK 1 | whole (see below) |
+| same: widths rms, HRR3 searched / reset codes, sideband, power | 10.0 ps, 41.2 / 47.1 dB, 47.7 dB, 3.35 mW | | | | 3 ps; 34 dB; 30 dB; 6 mW | whole |
 | calibration logic through OpenROAD: route violations, setup, hold slack (ns) | 0, -7.729, +0.117 | | | | 0, >= 0, >= 0 | flow |
 
 Empty cells have not been run for this version; CI (`signoff run`) runs every row at every
 corner. The whole-circuit bench takes 70 min on one thread at tt against its budget of
 8 min, so sign-off stops it at 8 min and its rows stay open (docs/design-notes.md,
 "whole-circuit bench"). Its tt figures come from one run of bench/whole.py with signoff's tt
-header and netlist, whose last record ended 10 ps after the transient (fixed since; the figures
-were read from its raw file with that record taken 20 ps earlier). The calibration does not work
-yet: it railed two lines, so CAL_OK is low and the calibrated figures are not printed. The
-bench's planted skew (31 ps on line 3) had used the whole trim range; it is now 15 ps
-(docs/design-notes.md).
+header and netlist (the figures read from its raw files, whose last records ended a few ps past
+the transients; fixed since). The calibration does not work yet: the search ends without a
+rail, but leaves p7 30 ps narrower than the rest, the p7 check clears CAL_OK, and HRR3 with the
+searched codes is lower than with the reset codes (docs/design-notes.md).
 
 ## Use
 

@@ -102,8 +102,8 @@ and mismatch samples skip the reset-code HRR3 run, which no row reads there. Not
 of this length (4 corners and 20 mismatch samples) need about 3.5 hours on 8 cores, so
 `signoff/cattail.toml` keeps the bench's 8-minute budget as its time-out and the whole-circuit
 rows stay open; `make whole` runs it at tt with the time-outs multiplied (signoff/local.toml).
-CI (`.ci/run` on a fresh clone with an empty HOME, this machine's 8 cores, with one more
-simulation running beside it): 3,090 s (51.5 min) against the 30-minute aim, of which sign-off
+CI (`.ci/run` on a fresh clone with an empty HOME, this machine's 8 cores, with one to three
+other simulations of the project running beside it): 3,090 s (51.5 min) against the 30-minute aim, of which sign-off
 3,087 s; its 24 whole-circuit runs, each stopped at 8 minutes, take about 24 of those minutes.
 Meeting the budget needs a circuit or simulation about nine times cheaper, for example a
 detector with far fewer devices (its decoder alone is 150) and a shorter settling rule.
@@ -123,3 +123,13 @@ The later steps, each on a pulse whose other edge line 3 had moved, followed it 
 rails. Fix: the plant is now 2 x 2 um, +14.8 ps (2.8 LSB) in the same trim deck. Still open
 beside it: bench ddet's settling (70 ns against the 40 ns the logic waits) and ripple (0.40 LSB
 against 0.15).
+
+**With the plant at 2.8 LSB the search ends without a rail but does not equalise the widths
+(whole at tt, second run): CAL_OK 0, codes 8 4 7 5 3 9 5 8, widths 366-399 ps (rms 10.0 ps; p7
+366 ps, p4 and p5 385 ps, the others 392-399 ps); HRR3 41.2 dB with the searched codes against
+47.1 dB with the reset codes; sideband 47.7 dB; 3.35 mW after DONE; 4,260 s on one thread with CI
+running beside it.** Not fixed. p7 takes minus the sum of the other seven errors, so a common
+bias of each reading shows there seven times: bench ddet's ripple at the strobe (0.40 LSB, which
+the exchange does not remove) alone gives about 2.8 LSB (15 ps), and the 40 ns the logic waits
+is short of the detector's 70 ns settling. Next: a detector that settles in 12 LO cycles with
+ripple under 0.15 LSB (R4), then this run again.
