@@ -104,7 +104,7 @@ of this length (4 corners and 20 mismatch samples) need about 3.5 hours on 8 cor
 rows stay open; `make whole` runs it at tt with the time-outs multiplied (signoff/local.toml).
 CI (`.ci/run` on a fresh clone with an empty HOME, this machine's 8 cores, with one to three
 other simulations of the project running beside it): 3,090 s (51.5 min) against the 30-minute aim, of which sign-off
-3,087 s; its 24 whole-circuit runs, each stopped at 8 minutes, take about 24 of those minutes.
+3,087 s, and 3,045 s in a second run with one whole run beside it; its 24 whole-circuit runs, each stopped at 8 minutes, take about 24 of those minutes.
 Meeting the budget needs a circuit or simulation about nine times cheaper, for example a
 detector with far fewer devices (its decoder alone is 150) and a shorter settling rule.
 

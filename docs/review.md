@@ -16,7 +16,7 @@ run that made each figure is listed under "Runs" at the end.
 | R7 | Equal widths do not put edges 45 degrees apart | hrr3_mismatch (20 samples at 1.62 V) | not yet: the samples of whole stop at its 8-minute budget in sign-off |
 | R8 | A/B alignment lost after a clock glitch | bench startup: reset released at six phases of the clock, a 20 ns stopped clock, a runt edge; pulses in order and not overlapping | startup worst case 12.9 ns at tt, 14.2 ns at ss_cold and at ss_hot (limit 100); by design counter B now follows A through latches, so a glitch cannot leave them out of order for more than one LO cycle |
 | R9 | CMP changed inside the logic's sampling window | one strobe per request; CMP sampled at the second ph0 edge; bridges in_low = in_high; whole prints no unknown codes | partly: rtl/cal_sar.sv samples CMP at the second ph0 edge after STRB and uses it at the third; bench ddet: 57 strobes for 57 requests at tt; bench/logic.spice uses in_low = in_high; whole at tt read every trim bit at a rail (whole fails on a bit between 10 % and 90 % of vdd); logic_reset: 0 unknown outputs after reset (bench logic) |
-| R10 | CI budget | measured CI wall time and whole's one-thread run time | open: whole takes 70 min on one thread at tt (budget 8), so CI stops each of its 24 runs at 8 min and its rows stay open; CI wall time 3,090 s (51.5 min, .ci/run on a fresh clone; aim 30 min) |
+| R10 | CI budget | measured CI wall time and whole's one-thread run time | open: whole takes 70 min on one thread at tt (budget 8), so CI stops each of its 24 runs at 8 min and its rows stay open; CI wall time 3,090 s and 3,045 s in two runs (.ci/run on a fresh clone; aim 30 min) |
 | C1 | With the calibration doing nothing, whole still passes every row | whole plants about 9 fF on line 3's trim node (+14.8 ps, 2.8 LSB at tt; it was 18 fF, 31 ps, in the run below) and prints hrr3_cal_db and sideband_db only when DONE and CAL_OK are high and the eight pulse widths with the searched codes have rms <= 3 ps; hrr3_pass is 0 otherwise | built; both runs at tt show the gate: the search railed (first run, plant 5.9 LSB) or left p7 30 ps narrow (second, 2.8 LSB), CAL_OK was 0 and whole printed no calibrated figure, although HRR3 with the searched codes (40.9 and 41.2 dB) would have passed 34. A [[fault]] with a dead comparator is pending (faults): whole stops at its 8-minute budget in sign-off, so it would fail by time-out, not by the check |
 | C2 | The logic can read the previous comparator decision | rtl/cal_sar.sv samples CMP at the second ph0 edge after the request and uses it at the third; design/ddet.spice strobes on the first whole pulse of P_(SEL+2) after STRB; tests/tb_cal_sar.sv makes CMP unknown from the strobe until a resolve delay | open (pending: review_case_2): STRB to STB up to 3.54 ns at tt (ddet, tt, worst SEL), comparator 2.96 ns at ss_cold (cmp, ss_cold): about the 6.67 ns to the sampling edge; no run yet with both at ss_cold |
 
