@@ -49,7 +49,6 @@ CAL_CYCLES = 524
 T_RST = 5e-9
 T_GUARD = 10e-9
 T_A = T_RST + (CAL_CYCLES + 6) * T_LO
-T_STOP = T_A + 3 * (T_GUARD + 100e-9) + 1e-9   # 1 ns past the last record's end
 
 # Nominal small-signal gain at 30 MHz IF (bench im3, tt: 0.0703, CL about 23 dB); the tones are
 # set to 0.05 V / gain each, and the IF level actually reached is printed as if_vpp.
@@ -103,12 +102,20 @@ CAL_SAVE = f"{IF_SAVE} {P_SAVE} v(done) v(cal_ok) i(vdd)"
 OPTIONS = "option klu bypass=1"
 
 
-def seg_source(t0):
-    """Node seg: record index 0, 1, 2 in the three records after t0, -1 in the guards."""
+def seg_source(name, t0, first, count):
+    """Node seg: record indices first, first + 1, ... in count records after t0, each after a
+    guard, and -1 in the guards and after the last record."""
     g, r = T_GUARD, 100e-9
-    return (f"BSEG seg 0 V = (time < {t0 + g:.6g}) ? -1 : (time < {t0 + g + r:.6g}) ? 0 :\n"
-            f"+ (time < {t0 + 2 * g + r:.6g}) ? -1 : (time < {t0 + 2 * g + 2 * r:.6g}) ? 1 :\n"
-            f"+ (time < {t0 + 3 * g + 2 * r:.6g}) ? -1 : (time < {t0 + 3 * g + 3 * r:.6g}) ? 2 : -1")
+    parts = []
+    for j in range(count):
+        start = t0 + (j + 1) * g + j * r
+        parts.append(f"(time < {start:.6g}) ? -1 : (time < {start + r:.6g}) ? {first + j} :")
+    return f"{name} seg 0 V = " + "\n+ ".join(parts) + " -1"
+
+
+def records_stop(t0, count):
+    """Transient stop: 1 ns past the end of the last of count records after t0."""
+    return t0 + count * (T_GUARD + 100e-9) + 1e-9
 
 
 def cal_deck(run, vdd):
@@ -126,12 +133,12 @@ def cal_deck(run, vdd):
 BRF rfs 0 V = (time < {T_A:.6g}) ? 0 : (time < {t1:.6g}) ?
 + arf2*(sin(2*pi*(flo+30e6)*time) + sin(2*pi*(flo+50e6)*time + 0.7)) :
 + (time < {t2:.6g}) ? arf*sin(2*pi*(flo+fif)*time) : arf*sin(2*pi*(3*flo+fif)*time)
-{seg_source(T_A)}
+{seg_source('BSEG', T_A, 0, 3)}
 .control
 set num_threads=1
 {OPTIONS}
 save {CAL_SAVE} {" ".join(f"v(t{i})" for i in range(32))}
-tran 10p {T_STOP:.6g}
+tran 10p {records_stop(T_A, 3):.6g}
 {meas}
 write cal.raw {CAL_SAVE}
 .endc
@@ -150,13 +157,12 @@ def raw_deck(run):
 .param arf=0.2 flo=300e6 fif=10e6
 BRF rfs 0 V = (time < {t0 + T_GUARD + 100e-9:.6g}) ? arf*sin(2*pi*(flo+fif)*time) :
 + arf*sin(2*pi*(3*flo+fif)*time)
-BSEG0 seg 0 V = (time < {t0 + T_GUARD:.6g}) ? -1 : (time < {t0 + T_GUARD + 100e-9:.6g}) ? 1 :
-+ (time < {t0 + 2 * T_GUARD + 100e-9:.6g}) ? -1 : (time < {t0 + 2 * T_GUARD + 200e-9:.6g}) ? 2 : -1
+{seg_source('BSEG0', t0, 1, 2)}
 .control
 set num_threads=1
 {OPTIONS}
 save {IF_SAVE}
-tran 10p {t0 + 2 * T_GUARD + 200e-9 + 1e-9:.6g}
+tran 10p {records_stop(t0, 2):.6g}
 write raw.raw {IF_SAVE}
 .endc
 .end
@@ -240,7 +246,7 @@ def main():
     t = v["time"]
     up = np.nonzero(v["v(done)"] > vdd / 2)[0]
     if up.size == 0:
-        fail(f"DONE never rose within {T_STOP * 1e9:.0f} ns of simulated time")
+        fail(f"DONE never rose within {records_stop(T_A, 3) * 1e9:.0f} ns of simulated time")
     t_done = t[up[0]]
     if t_done > T_A:
         fail(f"DONE rose at {t_done * 1e9:.1f} ns, after the first record's start "

@@ -133,3 +133,11 @@ bias of each reading shows there seven times: bench ddet's ripple at the strobe 
 the exchange does not remove) alone gives about 2.8 LSB (15 ps), and the 40 ns the logic waits
 is short of the detector's 70 ns settling. Next: a detector that settles in 12 LO cycles with
 ripple under 0.15 LSB (R4), then this run again.
+
+**Both whole runs at tt failed at the very end: the last record ended a few ps after the
+transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
+and the record starts at the first time point at which node seg takes its index, a few ps after
+the nominal start, so the record ran past the transient. Fix: one function (records_stop) sets
+both decks' stops 1 ns past the last record, and one (seg_source) writes both decks' record
+indices. The figures of both runs were read from their raw files by the same code with the last
+record taken 20 ps earlier.
