@@ -1,23 +1,32 @@
-# cattail-mixer: build, test and sign-off entry points (run from the project root).
-#   make test      measurement code, model and logic tests (pytest)
-#   make whole     the whole circuit from reset at typical, calibrating and down-converting
-#                  (signoff/local.toml: time-outs multiplied; about an hour on one thread)
-#   make signoff   every check of signoff/cattail.toml (the last line is the verdict)
-#   make sweep-*   longer runs whose results are recorded in docs/sweeps/
+# cattail-mixer build, test and sign-off
+
 SIGNOFF ?= signoff
-CONFIG  := signoff/cattail.toml
 PYTHON  ?= python3
+CONFIGS := signoff/cattail.toml signoff/core.toml
 
-.PHONY: test whole signoff rtl sweep-corners sweep-load clean
+.PHONY: test deps whole signoff rtl sweep-corners sweep-cload clean
 
-test:
+# install the pinned Python packages once
+deps: build/.deps
+
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	mkdir -p build && touch $@
+
+# measurement code and logic tests
+test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
+# whole circuit from reset at typical
 whole:
-	$(SIGNOFF) sim signoff/local.toml whole --corner tt --samples 0
+	$(SIGNOFF) sim signoff/cattail.toml whole --corner tt --samples 0
 
+# every check of every configuration
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$c"; \
+	  $(SIGNOFF) run $$c || status=1; \
+	done; exit $$status
 
 rtl: build/rtl/cal_sar.vvp
 
@@ -25,14 +34,23 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
-# Every mixer bench but whole at the four corners, on the schematic; recorded in docs/sweeps/.
+# every mixer bench but whole at the four corners, recorded in doc/sweeps/
 sweep-corners:
-	mkdir -p docs/sweeps
+	mkdir -p doc/sweeps
 	for b in hrr conv ifbw im3 startup pulses trim ddet cmp; do \
 	  for c in tt ss_cold ss_hot ff_hot; do \
-	    $(SIGNOFF) sim $(CONFIG) $$b --corner $$c 2>&1 | grep -v '^Not a sign-off' ; \
+	    echo "sweep-corners: $$b at $$c" >&2; \
+	    $(SIGNOFF) sim signoff/cattail.toml $$b --corner $$c 2>&1 | grep -v '^Not a sign-off' ; \
 	  done ; \
-	done | tee docs/sweeps/corners.txt
+	done | tee doc/sweeps/corners.txt
+
+# HRR at the nominal and twice the IF load (design review R3), recorded in doc/sweeps/
+sweep-cload:
+	mkdir -p doc/sweeps
+	for c in tt ss_hot; do \
+	  echo "sweep-cload: hrr at $$c" >&2; \
+	  $(SIGNOFF) sim signoff/cattail.toml hrr --corner $$c --at cload=1,2 2>&1 | grep -v '^Not a sign-off' ; \
+	done | tee doc/sweeps/cload.txt
 
 clean:
 	rm -rf build

@@ -7,9 +7,10 @@
 *   (fixed codes) or bench/logic.spice (the calibration logic);
 * - RF: the deck defines node rfs, the differential RF voltage (V); each side comes from 50 ohm at
 *   VCM = 0.5 V (the driver's DC common mode): RFP = VCM + rfs/2, RFN = VCM - rfs/2 at the source;
-* - loads: 0.15 pF differential (times cload) on each IF pair as two cap_mim_m3_1 in anti-parallel,
+* - loads: 0.15 pF differential (times cload, which each deck sets, so that
+*   `signoff sim --at cload=2` reaches it) on each IF pair as two cap_mim_m3_1 in anti-parallel,
 *   so the bottom-plate parasitics are the same on both sides; the logic's clock-pin load on CLK.
-.param tck=833.333p tr=50p duty=0.495 trst=5n vcm=0.5 cload=1
+.param tck=833.333p tr=50p duty=0.495 trst=5n vcm=0.5
 VDD vdd 0 {vdd}
 VCKP ckps 0 pulse(0 {vdd} {tck/4} {tr} {tr} {duty*tck-tr} {tck})
 VCKN ckns 0 pulse({vdd} 0 {tck/4} {tr} {tr} {duty*tck-tr} {tck})

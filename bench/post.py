@@ -43,14 +43,18 @@ IF_NAMES = ["v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)"]
 
 
 def hrr(v):
-    """HRR3 and HRR5 at 10 MHz IF: records 0 (f_LO+10), 1 (3f_LO+10), 2 (5f_LO+10 MHz)."""
+    """HRR3 at 10 MHz IF and HRR5 at 20 MHz IF, each against the wanted tone at the same IF.
+
+    Record 0 holds the wanted tones at f_LO + 10 and f_LO + 20 MHz; record 1 the tones at
+    3 f_LO + 10 and 5 f_LO + 20 MHz, all at one amplitude. The IF filter acts alike on a wanted
+    tone and a harmonic at the same IF, so it cancels from each ratio.
+    """
     t, r0 = record(v, 0, IF_NAMES)
-    _, r3 = record(v, 1, IF_NAMES)
-    _, r5 = record(v, 2, IF_NAMES)
-    z0 = z_of(r0)
+    _, r1 = record(v, 1, IF_NAMES)
+    z0, z1 = z_of(r0), z_of(r1)
     return {
-        "hrr3_db": m.hrr_db(t, z0, z_of(r3), 10e6),
-        "hrr5_db": m.hrr_db(t, z0, z_of(r5), 10e6),
+        "hrr3_db": m.hrr_db(t, z0, z1, 10e6),
+        "hrr5_db": m.hrr_db(t, z0, z1, 20e6),
         "sideband10_db": m.sideband_db(t, z0, [10e6]),
     }
 
@@ -74,6 +78,7 @@ def ifbw(v):
     return {"bw_mhz": m.bandwidth_mhz(IFBW_TONES, gains)}
 
 
+IM3_LEVEL_VPP = 0.1   # per tone, differential, at the IF (specification)
 T_RECOVER = 150e-12   # a branch node counts as live once its switch has been off this long
 
 
@@ -100,8 +105,14 @@ def im3(v):
         if not np.any(live):
             raise m.MeasureError(f"im3: node {n} is never live in the record")
         live_min = min(live_min, float(np.min(r[n][live])))
+    z = z_of(r)
+    if_vpp = 2 * min(abs(m.tone(t, z, f)) for f in (30e6, 50e6))
+    if if_vpp < IM3_LEVEL_VPP:
+        raise m.MeasureError(f"im3: the tones reach {if_vpp:.4f} Vpp at the IF, below "
+                             f"the {IM3_LEVEL_VPP} Vpp at which the row holds IM3")
     return {
-        "im3_dbc": m.im3_dbc(t, z_of(r), 30e6, 50e6),
+        "if_vpp": if_vpp,
+        "im3_dbc": m.im3_dbc(t, z, 30e6, 50e6),
         "node_min_v": live_min,
         "feedthrough_min_v": min(float(np.min(r[n])) for n in nodes),
     }
