@@ -63,7 +63,7 @@ def main():
 
     # count each block and the whole mixer
     print("mosfets: per block, through every level", flush=True)
-    for block in ["ckrx", "c2dff", "blatch", "johnson", "rstsync", "phbuf", "trim4", "pgate",
+    for block in ["ckrx", "c2dff", "tspcflop", "blatch", "johnson", "rstsync", "phbuf", "trim4", "pgate",
                   "swdrv", "clkgen", "core", "ddet", "sarcmp", "cattail"]:
         if block in cells:
             print(f"{block}_mosfets = {count(block, cells, memo)}")

@@ -6,9 +6,9 @@
 * rstsync retimes RST_N into the counters' reset RB, monitors the order and raises RUN;
 * 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB, code 8 mid-code, a higher code delays
 * both edges); 8 pgate: p_k = ph'_k AND ph'_(k+5) AND RUN; 8 swdrv -> P0..P7 (active high).
-* Every line carries the same two tap cells: a clkbuf_2 (line 0's is CLK, the logic's clock;
-* the others' outputs are unloaded) and a buf_1 (lines 0, 1, 3 feed the order monitor; the
-* others are unloaded).
+* Every line carries the same two tap inputs: a clkbuf_2's (line 0's is CLK, the logic's clock)
+* and a buf_1's (lines 0, 1, 3 feed the order monitor). Where a tap's output is not used, only
+* its input stage is kept, with one nfet of its output stage's gate width as that stage's load.
 .subckt clkgen CKP CKN RST_N T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 P0 P1 P2 P3 P4 P5 P6 P7 CLK RUN VDD VSS
 XRX CKP CKN ck ckb VDD VSS ckrx
 * est. wire: clock trunk to six flops, about 150 um per side
@@ -21,23 +21,16 @@ XF1 ph0 ph4 ckb ck rb ph1 ph5 VDD VSS blatch
 XF3 ph2 ph6 ckb ck rb ph3 ph7 VDD VSS blatch
 * loads: each A output now carries one master input (X1, X2 of A, or A's own dummy) and one
 * latch input; B's four outputs carry the same as dummies (c2dff master input: pfet 1.5 um,
-* nfet 1.2 um; blatch input: pfet 2.4 um, nfet 1.2 um), so all eight phases see one fan-out
-XDM1P VDD ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XDM1N VSS ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDL1P VDD ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XDL1N VSS ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDM3P VDD ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XDM3N VSS ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDL3P VDD ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XDL3N VSS ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDM5P VDD ph5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XDM5N VSS ph5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDL5P VDD ph5 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XDL5N VSS ph5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDM7P VDD ph7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XDM7N VSS ph7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XDL7P VDD ph7 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XDL7N VSS ph7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* nfet 1.2 um; blatch input: pfet 2.4 um, nfet 1.2 um), so all eight phases see one fan-out.
+* One pfet and one nfet of the summed widths per line, channels at the rails.
+XD1P VDD ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XD1N VSS ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XD3P VDD ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XD3N VSS ph3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XD5P VDD ph5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XD5N VSS ph5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XD7P VDD ph7 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XD7N VSS ph7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XRS RST_N ck ckb m0 m1 m3 rb RUN VDD VSS rstsync
 XB0 ph0 l0 T0 T1 T2 T3 VDD VSS phbuf
 XB1 ph1 l1 T4 T5 T6 T7 VDD VSS phbuf
@@ -57,21 +50,51 @@ Cwl5 l5 VSS 5f
 Cwl6 l6 VSS 5f
 Cwl7 l7 VSS 5f
 XTC0 l0 VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
-XTC1 l1 VSS VSS VDD VDD tapc1 sky130_fd_sc_hd__clkbuf_2
-XTC2 l2 VSS VSS VDD VDD tapc2 sky130_fd_sc_hd__clkbuf_2
-XTC3 l3 VSS VSS VDD VDD tapc3 sky130_fd_sc_hd__clkbuf_2
-XTC4 l4 VSS VSS VDD VDD tapc4 sky130_fd_sc_hd__clkbuf_2
-XTC5 l5 VSS VSS VDD VDD tapc5 sky130_fd_sc_hd__clkbuf_2
-XTC6 l6 VSS VSS VDD VDD tapc6 sky130_fd_sc_hd__clkbuf_2
-XTC7 l7 VSS VSS VDD VDD tapc7 sky130_fd_sc_hd__clkbuf_2
+* load lines 1 to 7 as a clkbuf_2
+* Keep the kit cell's input stage (without junction areas, as in the kit netlist) and load
+* its output with one nfet of the output stage's 2.84 um. Without that load the stage's output
+* swings early and the line's rise comes 0.08 ps late.
+XTC1P tapc1 l1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC1N tapc1 l1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC1L VSS tapc1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+XTC2P tapc2 l2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC2N tapc2 l2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC2L VSS tapc2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+XTC3P tapc3 l3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC3N tapc3 l3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC3L VSS tapc3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+XTC4P tapc4 l4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC4N tapc4 l4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC4L VSS tapc4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+XTC5P tapc5 l5 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC5N tapc5 l5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC5L VSS tapc5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+XTC6P tapc6 l6 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC6N tapc6 l6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC6L VSS tapc6 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+XTC7P tapc7 l7 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XTC7N tapc7 l7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTC7L VSS tapc7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.84 l=0.15
+* tap lines 0, 1 and 3 for the order monitor
+* The other lines keep the buf_1's input stage, loaded by one nfet of its output stage's 1.31 um.
 XTM0 l0 VSS VSS VDD VDD m0 sky130_fd_sc_hd__buf_1
 XTM1 l1 VSS VSS VDD VDD m1 sky130_fd_sc_hd__buf_1
-XTM2 l2 VSS VSS VDD VDD tapm2 sky130_fd_sc_hd__buf_1
+XTM2P tapm2 l2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XTM2N tapm2 l2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XTM2L VSS tapm2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
 XTM3 l3 VSS VSS VDD VDD m3 sky130_fd_sc_hd__buf_1
-XTM4 l4 VSS VSS VDD VDD tapm4 sky130_fd_sc_hd__buf_1
-XTM5 l5 VSS VSS VDD VDD tapm5 sky130_fd_sc_hd__buf_1
-XTM6 l6 VSS VSS VDD VDD tapm6 sky130_fd_sc_hd__buf_1
-XTM7 l7 VSS VSS VDD VDD tapm7 sky130_fd_sc_hd__buf_1
+XTM4P tapm4 l4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XTM4N tapm4 l4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XTM4L VSS tapm4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
+XTM5P tapm5 l5 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XTM5N tapm5 l5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XTM5L VSS tapm5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
+XTM6P tapm6 l6 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XTM6N tapm6 l6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XTM6L VSS tapm6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
+XTM7P tapm7 l7 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+XTM7N tapm7 l7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XTM7L VSS tapm7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
 XG0 l0 l5 RUN g0 VDD VSS pgate
 XG1 l1 l6 RUN g1 VDD VSS pgate
 XG2 l2 l7 RUN g2 VDD VSS pgate

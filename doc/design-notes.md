@@ -79,6 +79,25 @@ widths 394-407 ps, gaps 12.7-19.5 ps at vdd/2, edge 53 ps, clock chain 3.32 mW; 
 14.2-19.8 ps, edge 49 ps. At ss_cold (after the release fix) one gap is -1.4 ps and the widths
 spread 394-426 ps: not met yet (gap budget 5-25 ps at every corner).
 
+**The clock chain cost too much to simulate (first cut: clkgen 718 MOSFETs, rstsync 226 of
+them).** rstsync's six C2MOS flops only act at start-up, but their clocked devices are evaluated
+at every time step. Fix: rstsync uses a 13-device single-phase flop with reset (tspcflop), which
+takes a rising D at the clock edge and drops Q only under reset, all that a start-up chain of
+static data needs; unused tap cells keep only their input stage with one nfet as its load, and
+counter B's sixteen output dummies became eight of the summed widths. clkgen has 555 MOSFETs
+(rstsync 97). bench startup at tt, ss_cold and ff_hot: ready_ns 12.7, 12.9 and 12.5 ns; bench
+pulses at tt: widths within 0.63 ps and gaps within 0.11 ps of the first cut. The order
+monitor's re-reset path has not been exercised: no bench case produces a wrong order.
+
+**The first rstsync with single-phase flops moved counter B 0.7 ps earlier against A (bench
+pulses, tt: w0 1.1 ps narrower, gaps 0.7 to 0.9 ps wider).** Cause: the first cut's two C2MOS
+retimer flops loaded the clock trunk, CK more than CKB. The new flops load only CKB, and less.
+Dummy gates at the old devices' widths, with channels at the rails, did not restore the timing,
+because a MOS capacitor at a rail loads an edge differently from a clocked stack. Doubling these
+dummies moved B's edges 11 ps against A's and the gaps by 6 to 10 ps, so the trunk load sets the
+pulse gaps. Fix: the dummy widths (8.35 and 1.92 um on CK, a 0.5 um pfet on CKB) were set by a
+sweep of the CK and CKB dummies on bench pulses at tt.
+
 ## whole-circuit bench
 
 **The whole-circuit bench takes about 70 minutes on one thread at tt, against a budget of 8
