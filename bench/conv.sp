@@ -14,7 +14,7 @@ BSEG seg 0 V = (time < t0) ? -1 : (time < t0+trec) ? 0 : -1
 BRF rfs 0 V = arf * sin(2*pi*(flo+fif)*time)
 
 .control
-option klu bypass=1
+option klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)
 tran 10p 131n
 write conv.raw v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)

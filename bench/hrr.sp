@@ -19,7 +19,7 @@ BRF rfs 0 V = arf * ( (time < t0+trec+tg/2) ?
 + sin(2*pi*(3*flo+10e6)*time) + sin(2*pi*(5*flo+20e6)*time+0.9) )
 
 .control
-option klu bypass=1
+option klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)
 tran 10p 241n
 write hrr.raw v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)

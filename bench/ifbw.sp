@@ -20,7 +20,7 @@ BRF rfs 0 V = arf * ( sin(2*pi*(flo+10e6)*time) + sin(2*pi*(flo+50e6)*time+0.3)
 + + sin(2*pi*(flo+450e6)*time+1.7) + sin(2*pi*(flo+490e6)*time+2.2) + sin(2*pi*(flo+530e6)*time+0.9) )
 
 .control
-option klu bypass=1
+option klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)
 tran 10p 131n
 write ifbw.raw v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)

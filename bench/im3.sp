@@ -17,7 +17,7 @@ BSEG seg 0 V = (time < t0) ? -1 : (time < t0+trec) ? 0 : -1
 BRF rfs 0 V = arf * ( sin(2*pi*(flo+f1)*time) + sin(2*pi*(flo+f2)*time+0.7) )
 
 .control
-option klu bypass=1
+option klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(seg)
 + v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 + v(xdut.xcore.nip0) v(xdut.xcore.nip1) v(xdut.xcore.nip2) v(xdut.xcore.nip3) v(xdut.xcore.nip4) v(xdut.xcore.nip5) v(xdut.xcore.nip6) v(xdut.xcore.nip7)

@@ -1,10 +1,4 @@
-"""Figures of the mixer benches, from the raw file each deck writes in its run folder.
-
-Run by signoff after each deck (post = "python3 bench/post.py BENCH"); prints `name = number`.
-Every record is one period of the 10 MHz grid on which all tones of the benches sit (100 ns),
-starting where the deck's node `seg` first takes the record's index; `seg` is -1 in guards.
-Any missing or short record, or a wanted tone on the wrong sideband, stops with an error.
-"""
+"""Mixer bench figures."""
 import os
 import sys
 
@@ -13,8 +7,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
-F_GRID = 10e6            # every tone and product of the benches is a multiple of 10 MHz
-T_REC = 1 / F_GRID       # one record: 100 ns, coherent for all of them
+# Take every record as one period of the 10 MHz grid on which all tones and products sit.
+F_GRID = 10e6
+T_REC = 1 / F_GRID
 N_REC = 20000            # 5 ps resampling step: above 8 f_LO's harmonics of interest
 F_LO = 300e6
 

@@ -1,28 +1,24 @@
-* clkgen: the clock chain of cattail-mixer (level above the cells; .include'd by decks).
-* ckrx -> CK/CKB; johnson A on CK gives ph0 ph2 ph4 ph6; counter B is two follower latches
-* (blatch) open while CKB is high, so ph1 and ph3 are ph0 and ph2 half a 1.2 GHz period later
-* and ph5, ph7 their complements (ph_k high from 45k to 45k+180 degrees of the 300 MHz LO).
-* B follows A by construction, at any reset-release phase and with no set-up time to meet.
-* rstsync retimes RST_N into the counters' reset RB, monitors the order and raises RUN;
-* 8 phbuf (line m trimmed by T[4m+3:4m], T4m the LSB, code 8 mid-code, a higher code delays
-* both edges); 8 pgate: p_k = ph'_k AND ph'_(k+5) AND RUN; 8 swdrv -> P0..P7 (active high).
-* Every line carries the same two tap inputs: a clkbuf_2's (line 0's is CLK, the logic's clock)
-* and a buf_1's (lines 0, 1, 3 feed the order monitor). Where a tap's output is not used, only
-* its input stage is kept, with one nfet of its output stage's gate width as that stage's load.
+* clock chain
 .subckt clkgen CKP CKN RST_N T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 P0 P1 P2 P3 P4 P5 P6 P7 CLK RUN VDD VSS
+
+* receive the 1.2 GHz clock
 XRX CKP CKN ck ckb VDD VSS ckrx
 * est. wire: clock trunk to six flops, about 150 um per side
 Cwck ck VSS 10f
 Cwckb ckb VSS 10f
+
+* count A on CK
 XJA ck ckb rb ph0 ph2 ph4 ph6 VDD VSS johnson
-* counter B: two follower latches on CKB (blatch: open while CKB is high), each fed by a
-* complementary pair of A: ph1 = ph0 and ph3 = ph2 half a 1.2 GHz period later
+
+* follow A half a clock period later
+* Counter B is two latches open while CKB is high, each fed by a complementary pair of A, so B
+* lags A by construction at any reset-release phase, with no set-up time to meet.
 XF1 ph0 ph4 ckb ck rb ph1 ph5 VDD VSS blatch
 XF3 ph2 ph6 ckb ck rb ph3 ph7 VDD VSS blatch
-* loads: each A output now carries one master input (X1, X2 of A, or A's own dummy) and one
-* latch input; B's four outputs carry the same as dummies (c2dff master input: pfet 1.5 um,
-* nfet 1.2 um; blatch input: pfet 2.4 um, nfet 1.2 um), so all eight phases see one fan-out.
-* One pfet and one nfet of the summed widths per line, channels at the rails.
+
+* load B's outputs as A's
+* Each A output carries one c2dff master input (pfet 1.5, nfet 1.2 um) and one blatch input
+* (pfet 2.4, nfet 1.2 um). B's carry one pfet and one nfet of the summed widths.
 XD1P VDD ph1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XD1N VSS ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD3P VDD ph3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
@@ -31,7 +27,11 @@ XD5P VDD ph5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8
 XD5N VSS ph5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD7P VDD ph7 VDD VDD sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38
 XD7N VSS ph7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* retime the reset, check the order
 XRS RST_N ck ckb m0 m1 m3 rb RUN VDD VSS rstsync
+
+* buffer and trim each line, T4m the LSB of line m
 XB0 ph0 l0 T0 T1 T2 T3 VDD VSS phbuf
 XB1 ph1 l1 T4 T5 T6 T7 VDD VSS phbuf
 XB2 ph2 l2 T8 T9 T10 T11 VDD VSS phbuf
@@ -40,6 +40,7 @@ XB4 ph4 l4 T16 T17 T18 T19 VDD VSS phbuf
 XB5 ph5 l5 T20 T21 T22 T23 VDD VSS phbuf
 XB6 ph6 l6 T24 T25 T26 T27 VDD VSS phbuf
 XB7 ph7 l7 T28 T29 T30 T31 VDD VSS phbuf
+
 * est. wire: each line about 100 um to its two pgates and taps
 Cwl0 l0 VSS 5f
 Cwl1 l1 VSS 5f
@@ -49,6 +50,8 @@ Cwl4 l4 VSS 5f
 Cwl5 l5 VSS 5f
 Cwl6 l6 VSS 5f
 Cwl7 l7 VSS 5f
+
+* tap line 0 for the logic clock
 XTC0 l0 VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
 * load lines 1 to 7 as a clkbuf_2
 * Keep the kit cell's input stage (without junction areas, as in the kit netlist) and load
@@ -95,6 +98,8 @@ XTM6L VSS tapm6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
 XTM7P tapm7 l7 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
 XTM7N tapm7 l7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XTM7L VSS tapm7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.31 l=0.15
+
+* gate the pulses, p_k = ph_k and ph_(k+5) and RUN
 XG0 l0 l5 RUN g0 VDD VSS pgate
 XG1 l1 l6 RUN g1 VDD VSS pgate
 XG2 l2 l7 RUN g2 VDD VSS pgate
@@ -103,6 +108,8 @@ XG4 l4 l1 RUN g4 VDD VSS pgate
 XG5 l5 l2 RUN g5 VDD VSS pgate
 XG6 l6 l3 RUN g6 VDD VSS pgate
 XG7 l7 l4 RUN g7 VDD VSS pgate
+
+* drive the pulse lines
 XD0 g0 P0 VDD VSS swdrv
 XD1 g1 P1 VDD VSS swdrv
 XD2 g2 P2 VDD VSS swdrv

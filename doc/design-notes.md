@@ -29,6 +29,31 @@ positive, so no off switch turns on and no drain junction is forward-biased (IM3
 same run); the gate's turn-off kick takes a node to -0.15 V for about 40 ps (feedthrough_min_v),
 the same on every node. Listed as open in the review table (R2).
 
+## mixer benches
+
+**The small-signal benches took 27 minutes of CI, hrr alone 13.8 min at tt for three records.**
+Fix: hrr takes two records, the wanted tones at f_LO + 10 and f_LO + 20 MHz, then the third
+harmonic's tone at 3 f_LO + 10 MHz and the fifth's at 5 f_LO + 20 MHz together, so HRR5 is read
+at 20 MHz IF against the wanted tone at the same IF (the IF filter cancels from the ratio). im3
+takes one record, its tones set from a fixed gain instead of a first transient, and every bench
+uses KLU. hrr at tt: 7.5 min against 11.6 min for the same two records without KLU, HRR3 42.95
+against 42.96 dB.
+
+**Device bypass raised a numerical floor under IM3 (bench im3, tt).** With `option klu
+bypass=1` the same deck gave -77.6 dBc, with `option klu` alone -88.6 dBc, and bypass saved
+only 9 % of the run time (4.3 against 4.7 min). Fix: the small-signal benches use KLU without
+bypass.
+
+**im3's first fixed level did not reach 0.1 Vpp at ss_hot.** The tones were set from a gain of
+0.065 at 30 MHz IF, and ss_hot reached 0.0984 Vpp per tone (gain 0.0640); post.py refused the
+record. Fix: the level is set from a gain of 0.062, 3 % under ss_hot's, so tt runs 0.110 Vpp,
+about 0.8 dB above the row's level, which reads IM3 about 1.7 dB high there.
+
+**`signoff sim --at cload=2` never changed the IF load.** bench/fixture.spice set
+`.param cload=1`, and signoff reads the parameter only from a deck that names it. Fix: each deck
+that includes the fixture sets `cload=1` on its own parameter line, which signoff's value
+overrides.
+
 ## clock chain
 
 **The chain never started: RUN stayed low (bench pulses, tt).** Cause: the first c2dff was an
