@@ -1,209 +1,394 @@
-* ddet: ripple, gain and settling of the duty-cycle detector, and its strobe timing
-*
-* What is measured and why:
-*  ripple_lsb   worst |X-Y at the strobe instant - mean of X-Y over the LO period before it|,
-*               over all eight SEL values (0..7, 48 ns each, CHOP=0), in LSB of 5 ps at the
-*               corner's vdd (vdd*5 ps/3333 ps). The ripple of P_SEL's channel travels with the
-*               signal through the CHOP exchange, so it biases every step the same way; budget
-*               0.15 LSB at every corner (shortest LSB at ff_hot).
-*  gain_mv_per_lsb  settled change of X-Y at the strobe instants for a 5 ps width change
-*               (from an 8 LSB = 40 ps widening of P7 with SEL=7, divided by 8).
-*  settle_ns    from the first widened pulse to the last strobe instant at which X-Y is still
-*               more than 0.25 LSB (of the measured gain) from its final value; budget 40 ns
-*               (12 LO cycles) at ss_cold.
-*  chop_residual_lsb  (X-Y direct - X-Y exchanged)/2 at SEL=7, equal widths: what the mean of a
-*               direct and an exchanged search leaves (ripple and any path error), in LSB.
-*  chan_offset_mv  (X-Y direct + X-Y exchanged)/2: the static offset that the exchange cancels.
-*  stb_delay_ns, stb_width_ns  STRB rising (50 %) to STB rising (50 %), worst over all SEL
-*               values; and the width of one strobe.
-*  strobes      number of STB pulses in the SEL sweep (one per STRB request: must equal requests).
-* Stimulus: P0..P7 from pulse sources through 100 ohm, 40 ps edges, 417 ps wide at 50 %, period
-* 3333 ps, line k delayed by k*416.7 ps; parameters wline, dw0 (static widening of line wline
-* from t=0, ps) and dstep (widening added from cycle nstep). Logic inputs through kit buf_2
-* from sources, as the logic drives them; STRB rises 0.3 ns after P0 (a ph0 edge plus the
-* logic's clock-to-output) every second LO period and stays high one period.
-* Loads: X, Y, STB into sarcmp, CMP into a kit buf_1.
-
-*** includes: models, corner and cells come from signoff
+* ddet: windowed duty-cycle detector with the comparator
 
 *** parameters
-.param tper=3333.3p
-.param tslot={tper/8}
+.param tp=3.333333n
+.param tslot={tp/8}
 .param t0=1n
-.param wline=7
+.param tedge=45p
+.param wd=405p
+.param dl=0.3n
+.param ts={t0+3*tp}
 .param dw0=0
 .param dstep=40p
-.param nstep=144
-.param twin=48n
+.param cmp0=0
 
-*** sources
+*** supplies
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-* pulse lines: normal pulse, and the widened one from cycle nstep; the line is their maximum
-VPN0 PN0 0 PULSE(0 {vdd} {t0+0*tslot} 40p 40p {377p + (wline==0 ? dw0 : 0)} {tper})
-VPW0 PW0 0 PULSE(0 {vdd} {t0+0*tslot+nstep*tper} 40p 40p {377p + (wline==0 ? dw0+dstep : 0)} {tper})
-BP0 PB0 0 V=max(v(PN0),v(PW0))
-RP0 PB0 P0 100
-VPN1 PN1 0 PULSE(0 {vdd} {t0+1*tslot} 40p 40p {377p + (wline==1 ? dw0 : 0)} {tper})
-VPW1 PW1 0 PULSE(0 {vdd} {t0+1*tslot+nstep*tper} 40p 40p {377p + (wline==1 ? dw0+dstep : 0)} {tper})
-BP1 PB1 0 V=max(v(PN1),v(PW1))
-RP1 PB1 P1 100
-VPN2 PN2 0 PULSE(0 {vdd} {t0+2*tslot} 40p 40p {377p + (wline==2 ? dw0 : 0)} {tper})
-VPW2 PW2 0 PULSE(0 {vdd} {t0+2*tslot+nstep*tper} 40p 40p {377p + (wline==2 ? dw0+dstep : 0)} {tper})
-BP2 PB2 0 V=max(v(PN2),v(PW2))
-RP2 PB2 P2 100
-VPN3 PN3 0 PULSE(0 {vdd} {t0+3*tslot} 40p 40p {377p + (wline==3 ? dw0 : 0)} {tper})
-VPW3 PW3 0 PULSE(0 {vdd} {t0+3*tslot+nstep*tper} 40p 40p {377p + (wline==3 ? dw0+dstep : 0)} {tper})
-BP3 PB3 0 V=max(v(PN3),v(PW3))
-RP3 PB3 P3 100
-VPN4 PN4 0 PULSE(0 {vdd} {t0+4*tslot} 40p 40p {377p + (wline==4 ? dw0 : 0)} {tper})
-VPW4 PW4 0 PULSE(0 {vdd} {t0+4*tslot+nstep*tper} 40p 40p {377p + (wline==4 ? dw0+dstep : 0)} {tper})
-BP4 PB4 0 V=max(v(PN4),v(PW4))
-RP4 PB4 P4 100
-VPN5 PN5 0 PULSE(0 {vdd} {t0+5*tslot} 40p 40p {377p + (wline==5 ? dw0 : 0)} {tper})
-VPW5 PW5 0 PULSE(0 {vdd} {t0+5*tslot+nstep*tper} 40p 40p {377p + (wline==5 ? dw0+dstep : 0)} {tper})
-BP5 PB5 0 V=max(v(PN5),v(PW5))
-RP5 PB5 P5 100
-VPN6 PN6 0 PULSE(0 {vdd} {t0+6*tslot} 40p 40p {377p + (wline==6 ? dw0 : 0)} {tper})
-VPW6 PW6 0 PULSE(0 {vdd} {t0+6*tslot+nstep*tper} 40p 40p {377p + (wline==6 ? dw0+dstep : 0)} {tper})
-BP6 PB6 0 V=max(v(PN6),v(PW6))
-RP6 PB6 P6 100
-VPN7 PN7 0 PULSE(0 {vdd} {t0+7*tslot} 40p 40p {377p + (wline==7 ? dw0 : 0)} {tper})
-VPW7 PW7 0 PULSE(0 {vdd} {t0+7*tslot+nstep*tper} 40p 40p {377p + (wline==7 ? dw0+dstep : 0)} {tper})
-BP7 PB7 0 V=max(v(PN7),v(PW7))
-RP7 PB7 P7 100
-* SEL counts 0..7, one value per twin; then SEL=7 with CHOP=1 for one twin, then CHOP=0
-VS0 SS0 0 PULSE(0 {vdd} {twin} 40p 40p {twin-40p} {2*twin})
-VS1 SS1 0 PULSE(0 {vdd} {2*twin} 40p 40p {2*twin-40p} {4*twin})
-VS2 SS2 0 PWL(0 0 {4*twin} 0 {4*twin+40p} {vdd})
-VCH SCH 0 PWL(0 0 {8*twin} 0 {8*twin+40p} {vdd} {9*twin} {vdd} {9*twin+40p} 0)
-VEN SEN 0 PWL(0 0 0.5n 0 0.54n {vdd})
-VSR SSR 0 PULSE(0 {vdd} {t0+0.3n} 40p 40p {tper-40p} {2*tper})
-RSEL0 SS0 SS0R 100
-XBSEL0 SS0R VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_2
-RSEL1 SS1 SS1R 100
-XBSEL1 SS1R VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_2
-RSEL2 SS2 SS2R 100
-XBSEL2 SS2R VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_2
-RCHOP SCH SCHR 100
-XBCHOP SCHR VSS VSS VDD VDD CHOP sky130_fd_sc_hd__buf_2
-REN SEN SENR 100
-XBEN SENR VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
-RSTRB SSR SSRR 100
-XBSTRB SSRR VSS VSS VDD VDD STRB sky130_fd_sc_hd__buf_2
 
-*** DUT
-XDUT P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 CHOP STRB EN X Y STB VDD VSS ddet
+*** pulse lines: 12.5 % pulses through 100 ohm, line k one slot after line k-1
+* widths are at 50 %; line 0 carries dw0 (the resolution runs), line 3 widens by dstep
+* from the pulse after the direct decision of pair 8 starts (an 8-LSB code step)
+VP0 PB0 0 PULSE(0 {vdd} {t0+0*tslot} {tedge} {tedge} {wd-tedge+dw0} {tp})
+VP1 PB1 0 PULSE(0 {vdd} {t0+1*tslot} {tedge} {tedge} {wd-tedge} {tp})
+VP2 PB2 0 PULSE(0 {vdd} {t0+2*tslot} {tedge} {tedge} {wd-tedge} {tp})
+VP3 PN3 0 PULSE(0 {vdd} {t0+3*tslot} {tedge} {tedge} {wd-tedge} {tp})
+VW3 PW3 0 PULSE(0 {vdd} {ts+146*tp+3*tslot} {tedge} {tedge} {wd-tedge+dstep} {tp})
+BP3 PB3 0 V=max(v(PN3),v(PW3))
+VP4 PB4 0 PULSE(0 {vdd} {t0+4*tslot} {tedge} {tedge} {wd-tedge} {tp})
+VP5 PB5 0 PULSE(0 {vdd} {t0+5*tslot} {tedge} {tedge} {wd-tedge} {tp})
+VP6 PB6 0 PULSE(0 {vdd} {t0+6*tslot} {tedge} {tedge} {wd-tedge} {tp})
+VP7 PB7 0 PULSE(0 {vdd} {t0+7*tslot} {tedge} {tedge} {wd-tedge} {tp})
+RP0 PB0 P0 100
+RP1 PB1 P1 100
+RP2 PB2 P2 100
+RP3 PB3 P3 100
+RP4 PB4 P4 100
+RP5 PB5 P5 100
+RP6 PB6 P6 100
+RP7 PB7 P7 100
+
+*** line load: the core, RF at 0.5 V through 50 ohm, IF into 0.15 pF differential
+VRF RF 0 0.5
+RRFP RF RFP 50
+RRFN RF RFN 50
+XCORE RFP RFN P0 P1 P2 P3 P4 P5 P6 P7 IFIP IFIN IFQP IFQN VSS core
+XCI1 IFIP IFIN sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+XCI2 IFIN IFIP sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+XCQ1 IFQP IFQN sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+XCQ2 IFQN IFQP sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+
+*** logic: decisions in pairs of 18 LO periods from ts, a direct one (SETTLE 4) then an
+* exchanged one (SETTLE 2); each output moves dl after a CLK (P0) edge, through a kit buf_1
+* pairs 0-7: SEL = 0..7, equal widths; pairs 8, 9: SEL = 3 with the step on line 3
+VSEL0 SS0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+18*tp+dl} {vdd} {ts+18*tp+dl+40p} 0)
+VSEL1 SS1 0 PWL(0 0 {ts+18*tp+dl} 0 {ts+18*tp+dl+40p} {vdd} {ts+36*tp+dl} {vdd} {ts+36*tp+dl+40p} 0)
+VSEL2 SS2 0 PWL(0 0 {ts+36*tp+dl} 0 {ts+36*tp+dl+40p} {vdd} {ts+54*tp+dl} {vdd} {ts+54*tp+dl+40p} 0)
+VSEL3 SS3 0 PWL(0 0 {ts+54*tp+dl} 0 {ts+54*tp+dl+40p} {vdd} {ts+72*tp+dl} {vdd} {ts+72*tp+dl+40p} 0 {ts+144*tp+dl} 0 {ts+144*tp+dl+40p} {vdd} {ts+180*tp+dl} {vdd} {ts+180*tp+dl+40p} 0)
+VSEL4 SS4 0 PWL(0 0 {ts+72*tp+dl} 0 {ts+72*tp+dl+40p} {vdd} {ts+90*tp+dl} {vdd} {ts+90*tp+dl+40p} 0)
+VSEL5 SS5 0 PWL(0 0 {ts+90*tp+dl} 0 {ts+90*tp+dl+40p} {vdd} {ts+108*tp+dl} {vdd} {ts+108*tp+dl+40p} 0)
+VSEL6 SS6 0 PWL(0 0 {ts+108*tp+dl} 0 {ts+108*tp+dl+40p} {vdd} {ts+126*tp+dl} {vdd} {ts+126*tp+dl+40p} 0)
+VSEL7 SS7 0 PWL(0 0 {ts+126*tp+dl} 0 {ts+126*tp+dl+40p} {vdd} {ts+144*tp+dl} {vdd} {ts+144*tp+dl+40p} 0)
+VREF0 SR0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+10*tp+dl} {vdd} {ts+10*tp+dl+40p} 0 {ts+82*tp+dl} 0 {ts+82*tp+dl+40p} {vdd} {ts+90*tp+dl} {vdd} {ts+90*tp+dl+40p} 0)
+VREF1 SR1 0 PWL(0 0 {ts+18*tp+dl} 0 {ts+18*tp+dl+40p} {vdd} {ts+28*tp+dl} {vdd} {ts+28*tp+dl+40p} 0 {ts+100*tp+dl} 0 {ts+100*tp+dl+40p} {vdd} {ts+108*tp+dl} {vdd} {ts+108*tp+dl+40p} 0)
+VREF2 SR2 0 PWL(0 0 {ts+36*tp+dl} 0 {ts+36*tp+dl+40p} {vdd} {ts+46*tp+dl} {vdd} {ts+46*tp+dl+40p} 0 {ts+118*tp+dl} 0 {ts+118*tp+dl+40p} {vdd} {ts+126*tp+dl} {vdd} {ts+126*tp+dl+40p} 0)
+VREF3 SR3 0 PWL(0 0 {ts+54*tp+dl} 0 {ts+54*tp+dl+40p} {vdd} {ts+64*tp+dl} {vdd} {ts+64*tp+dl+40p} 0 {ts+136*tp+dl} 0 {ts+136*tp+dl+40p} {vdd} {ts+154*tp+dl} {vdd} {ts+154*tp+dl+40p} 0 {ts+162*tp+dl} 0 {ts+162*tp+dl+40p} {vdd} {ts+172*tp+dl} {vdd} {ts+172*tp+dl+40p} 0)
+VREF4 SR4 0 PWL(0 0 {ts+10*tp+dl} 0 {ts+10*tp+dl+40p} {vdd} {ts+18*tp+dl} {vdd} {ts+18*tp+dl+40p} 0 {ts+72*tp+dl} 0 {ts+72*tp+dl+40p} {vdd} {ts+82*tp+dl} {vdd} {ts+82*tp+dl+40p} 0)
+VREF5 SR5 0 PWL(0 0 {ts+28*tp+dl} 0 {ts+28*tp+dl+40p} {vdd} {ts+36*tp+dl} {vdd} {ts+36*tp+dl+40p} 0 {ts+90*tp+dl} 0 {ts+90*tp+dl+40p} {vdd} {ts+100*tp+dl} {vdd} {ts+100*tp+dl+40p} 0)
+VREF6 SR6 0 PWL(0 0 {ts+46*tp+dl} 0 {ts+46*tp+dl+40p} {vdd} {ts+54*tp+dl} {vdd} {ts+54*tp+dl+40p} 0 {ts+108*tp+dl} 0 {ts+108*tp+dl+40p} {vdd} {ts+118*tp+dl} {vdd} {ts+118*tp+dl+40p} 0)
+VREF7 SR7 0 PWL(0 0 {ts+64*tp+dl} 0 {ts+64*tp+dl+40p} {vdd} {ts+72*tp+dl} {vdd} {ts+72*tp+dl+40p} 0 {ts+126*tp+dl} 0 {ts+126*tp+dl+40p} {vdd} {ts+136*tp+dl} {vdd} {ts+136*tp+dl+40p} 0 {ts+154*tp+dl} 0 {ts+154*tp+dl+40p} {vdd} {ts+162*tp+dl} {vdd} {ts+162*tp+dl+40p} 0 {ts+172*tp+dl} 0 {ts+172*tp+dl+40p} {vdd} {ts+180*tp+dl} {vdd} {ts+180*tp+dl+40p} 0)
+VCH SCH 0 PULSE(0 {vdd} {ts+10*tp+dl} 40p 40p {8*tp-40p} {18*tp})
+* STRB: low for 4 periods from each direct E0 and 2 from each exchanged E0, low before ts
+VSA SSA 0 PULSE({vdd} 0 {ts+dl} 40p 40p {4*tp-40p} {18*tp})
+VSB SSB 0 PULSE({vdd} 0 {ts+10*tp+dl} 40p 40p {2*tp-40p} {18*tp})
+VSC SSC 0 PWL(0 0 {ts+dl} 0 {ts+dl+40p} {vdd})
+BSR SST 0 V=min(min(v(SSA),v(SSB)),v(SSC))
+VEN SEN 0 PWL(0 0 0.5n 0 0.54n {vdd})
+XBS0 SS0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_1
+XBS1 SS1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_1
+XBS2 SS2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_1
+XBS3 SS3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__buf_1
+XBS4 SS4 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__buf_1
+XBS5 SS5 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__buf_1
+XBS6 SS6 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__buf_1
+XBS7 SS7 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__buf_1
+XBR0 SR0 VSS VSS VDD VDD REF0 sky130_fd_sc_hd__buf_1
+XBR1 SR1 VSS VSS VDD VDD REF1 sky130_fd_sc_hd__buf_1
+XBR2 SR2 VSS VSS VDD VDD REF2 sky130_fd_sc_hd__buf_1
+XBR3 SR3 VSS VSS VDD VDD REF3 sky130_fd_sc_hd__buf_1
+XBR4 SR4 VSS VSS VDD VDD REF4 sky130_fd_sc_hd__buf_1
+XBR5 SR5 VSS VSS VDD VDD REF5 sky130_fd_sc_hd__buf_1
+XBR6 SR6 VSS VSS VDD VDD REF6 sky130_fd_sc_hd__buf_1
+XBR7 SR7 VSS VSS VDD VDD REF7 sky130_fd_sc_hd__buf_1
+XBCH SCH VSS VSS VDD VDD CHOP sky130_fd_sc_hd__buf_1
+XBST SST VSS VSS VDD VDD STRB sky130_fd_sc_hd__buf_1
+XBEN SEN VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
+
+*** DUT: detector, comparator, CMP into a kit buf_1
+XDUT P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 CHOP STRB EN X Y STB VDD VSS ddet
 XCMP X Y STB CMP VDD VSS sarcmp
 XLD CMP VSS VSS VDD VDD CMPO sky130_fd_sc_hd__buf_1
-* start the capacitors near vdd/8 (the mean of a 12.5 % pulse), as after long operation
-.ic v(xdut.s)={vdd/8} v(xdut.m)={vdd/8} v(xdut.dum)={vdd/8} v(xdut.na)={vdd/8} v(xdut.nb)={vdd/8} v(x)={vdd/8} v(y)={vdd/8}
+
+*** start-up: averaging nodes at vdd/8 (their mean), the comparator's latch preset to cmp0
+.ic v(xdut.a0)={vdd/8} v(xdut.a1)={vdd/8} v(xdut.a2)={vdd/8} v(xdut.a3)={vdd/8}
+.ic v(xdut.a4)={vdd/8} v(xdut.a5)={vdd/8} v(xdut.a6)={vdd/8} v(xdut.a7)={vdd/8}
+.ic v(xdut.m)={vdd/8} v(xdut.s2)={vdd/8} v(xdut.m2)={vdd/8}
+.ic v(x)={vdd/8} v(y)={vdd/8}
+VPRE PRE 0 PWL(0 1 3n 1 3.1n 0)
+VCP CPRE 0 {cmp0*vdd}
+SPRE CMP CPRE PRE 0 swpre
+.model swpre sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 *** probes
-.save v(x) v(y) v(stb) v(strb) v(vdd) v(p7)
+.save v(x) v(y) v(stb) v(cmp) v(strb) v(vdd) v(p0) v(xdut.w) v(xdut.s2) v(xdut.m2)
 
 *** control
 .control
 set noaskquit
-tran 10p 560n
-let vxy = v(x) - v(y)
+let tpv = 3.333333e-9
+let tsv = 1e-9 + 3*tpv
+let tslv = tpv/8
+let wdv = 405e-12
+let dlv = 0.3e-9
+
+* run the 19 decisions of pairs 0-8 and the direct one of pair 9
+echo "ddet: run 1, static error, step and gain (19 decisions)"
+tran 10p 583n
 let vd = v(vdd)[0]
 let vh = vd/2
-let lsbv = vd*5e-12/3333.3e-12
-let tp = 3333.3e-12
-* ---- ripple and strobe timing over the SEL sweep ----
-let worst = 0
-let dmax = 0
-let j = 0
-while j < 8
-  let ta = 48n*j + 30n
-  let tb = 48n*(j+1)
-  meas tran tsj when v(stb)=$&vh rise=last from=$&ta to=$&tb
-  let tc = tsj - 4n
-  meas tran trj when v(strb)=$&vh rise=last from=$&tc to=$&tsj
-  let tq = tsj - tp
-  meas tran xyj find vxy at=$&tsj
-  meas tran avj avg vxy from=$&tq to=$&tsj
-  let rj = abs(xyj - avj)/lsbv
-  let dj = tsj - trj
-  meas tran tfj when v(stb)=$&vh fall=1 from=$&tsj
-  let wj = tfj - tsj
-  echo "sel $&j: strobe at $&tsj, delay $&dj, width $&wj, xy $&xyj, mean $&avj, ripple_lsb $&rj"
-  if rj > worst
-    let worst = rj
-  end
-  if dj > dmax
-    let dmax = dj
-  end
-  let j = j + 1
-end
-meas tran tfall when v(stb)=$&vh fall=1 from=$&tsj
-let stb_width_ns = (tfall - tsj)*1e9
-let stb_delay_ns = dmax*1e9
-let ripple_lsb = worst
-meas tran nstb_r when v(stb)=$&vh rise=last from=0 to=384n
-meas tran nsr when v(strb)=$&vh rise=last from=0 to=384n
-* count strobes and requests in the sweep
-let ns = 0
-let nr = 0
-let k = 1
-while k < 200
-  let tk = 1.3n + (k-1)*2*tp - 0.1n
-  let tk2 = tk + 2*tp
-  if tk2 < 384n
-    meas tran cnt when v(stb)=$&vh rise=1 from=$&tk to=$&tk2
-    if cnt > 0
-      let ns = ns + 1
-    end
-    let nr = nr + 1
-  end
-  let k = k + 1
-end
-let strobes = ns
-let requests = nr
-* ---- exchange: SEL=7, CHOP=1 window then CHOP=0 window ----
-meas tran tsx when v(stb)=$&vh rise=last from=414n to=432n
-meas tran xyx find vxy at=$&tsx
-meas tran tsd when v(stb)=$&vh rise=last from=462n to=478n
-meas tran xyd find vxy at=$&tsd
-let chop_residual_lsb = (xyd - xyx)/2/lsbv
-let chan_offset_mv = 1000*(xyd + xyx)/2
-* ---- step: P7 widened by dstep from cycle nstep (t = 1n + 144 tp + 7 tslot) ----
-let tstep = 1n + 144*tp + 7*tp/8 + 417p
-let tph = tsd
-while tph < tstep
-  let tph = tph + tp
-end
-let tph0 = tsd
-let tend = 555n
-let nk = floor((tend - tph)/tp)
-let tlast = tph + nk*tp - tp
-meas tran xyf find vxy at=$&tlast
-let tl2 = tlast - tp
-meas tran xyf2 find vxy at=$&tl2
-let xyfin = (xyf + xyf2)/2
-let gain = (xyfin - xyd)/8
-let gain_mv_per_lsb = 1000*gain
-let tol = 0.25*abs(gain)
-let tset = tph
+let v9 = 0.9*vd
+let v1 = 0.1*vd
+let xy = v(x) - v(y)
+let sm = v(xdut.s2) - v(xdut.m2)
+let lsbv = vd*5e-12/tpv
+* line delay of the bench: P0's first rise at 50 % against its source
+let tl0 = -1
+meas tran tl0 when v(p0)=$&vh rise=1
+let toff = tl0 - 1e-9
+
+* per decision: window open (W rises), hold (W falls), strobe, reading at the hold
+let rd = vector(19)
+let rw = vector(19)
+let nstb = 0
+let wmax = 0
+let pmax = 0
+let opsum = 0
+let opmax = -1
+let opmin = 1
 let i = 0
-while i < nk
-  let ti = tph + i*tp
-  meas tran xyi find vxy at=$&ti
-  if abs(xyi - xyfin) > tol
-    let tset = ti + tp
+while i < 19
+  let p = floor(i/2)
+  let xch = i - 2*p
+  let e0 = tsv + 18*p*tpv + 10*xch*tpv
+  let e1 = e0 + (8 + 2*(1 - xch))*tpv
+  if p < 8
+    let sel = p
+  else
+    let sel = 3
+  end
+  let ref = sel + 4*xch
+  if ref > 7
+    let ref = ref - 8
+  end
+  let th = -1
+  let ew = e0 + (4 - 2*xch)*tpv
+  meas tran th when v(xdut.w)=$&vh fall=1 from=$&ew to=$&e1
+  let to = -1
+  meas tran to when v(xdut.w)=$&vh rise=last from=$&e0 to=$&th
+  let tsb = -1
+  meas tran tsb when v(stb)=$&vh rise=1 from=$&e0 to=$&e1
+  if th > 0 & to > 0 & tsb > 0
+    let nstb = nstb + 1
+    let tr = th + 10e-12
+    meas tran xyi find xy at=$&tr
+    let rd[i] = xyi
+    let rw[i] = to
+    let wl = abs(th - to - 2*tpv)
+    if wl > wmax
+      let wmax = wl
+    end
+    * the P_REF rise that closes the window, and STRB rise to strobe path
+    let tq = 1e-9 + toff + ref*tslv + 0.5*45e-12
+    let nq = floor((th - tq)/tpv)
+    let tq = tq + nq*tpv
+    let path = tsb - tq
+    if path > pmax
+      let pmax = path
+    end
+    let op = to - (tq - 2*tpv)
+    let opsum = opsum + op
+    if op > opmax
+      let opmax = op
+    end
+    if op < opmin
+      let opmin = op
+    end
+    echo "decision $&i sel $&sel ref $&ref chop $&xch: open $&to hold $&th strobe $&tsb x-y $&xyi path $&path open-after-ref $&op"
+  else
+    echo "decision $&i: no window found"
   end
   let i = i + 1
 end
-let settle_ns = (tset - tstep)*1e9
-echo "ripple_lsb = $&ripple_lsb"
-echo "gain_mv_per_lsb = $&gain_mv_per_lsb"
-echo "settle_ns = $&settle_ns"
-echo "chop_residual_lsb = $&chop_residual_lsb"
-echo "chan_offset_mv = $&chan_offset_mv"
-echo "stb_delay_ns = $&stb_delay_ns"
-echo "stb_width_ns = $&stb_width_ns"
+let strobes = nstb
+let window_error_ps = 1e12*wmax
+let stb_path_ns = 1e9*pmax
+let open_delay_ps = 1e12*opsum/nstb
+let open_spread_ps = 1e12*(opmax - opmin)
+
+* output per LSB: line 3 widened by 7 LSB of (w_sel - mean), direct and exchanged
+let gd = (rd[18] - rd[6])/7
+let gx = -(rd[17] - rd[7])/7
+let g = (gd + gx)/2
+let out_mv_per_lsb = 1000*g
+let out_direct_mv_per_lsb = 1000*gd
+let out_exch_mv_per_lsb = 1000*gx
+let step_error_lsb = (rd[16] - rd[18])/g
+
+* static error per line: direct reads (x-y)/g, exchanged -(x-y)/g; step 1 offset from line 3
+let dd = vector(8)
+let de = vector(8)
+let k = 0
+while k < 8
+  let dd[k] = rd[2*k]/g
+  let de[k] = -rd[2*k+1]/g
+  let k = k + 1
+end
+let off = (dd[3] - de[3])/2
+let cd = dd - off
+let ce = de + off
+let static_direct_mean_lsb = mean(dd)
+let static_direct_spread_lsb = maximum(dd) - minimum(dd)
+let static_exch_mean_lsb = mean(de)
+let static_exch_spread_lsb = maximum(de) - minimum(de)
+let static_max_lsb = max(maximum(abs(dd)), maximum(abs(de)))
+let step1_offset_lsb = off
+let resid_direct_mean_lsb = mean(cd)
+let resid_direct_spread_lsb = maximum(cd) - minimum(cd)
+let resid_exch_mean_lsb = mean(ce)
+let resid_exch_spread_lsb = maximum(ce) - minimum(ce)
+let resid_max_lsb = max(maximum(abs(cd)), maximum(abs(ce)))
+let k = 0
+while k < 8
+  let a1 = dd[k]
+  let a2 = de[k]
+  let a3 = cd[k]
+  let a4 = ce[k]
+  echo "line $&k: direct $&a1 exchanged $&a2 corrected $&a3 $&a4 (LSB)"
+  let k = k + 1
+end
+
+* settling: one-period means of s2-m2 (the integrator's input) while the integrator is
+* held, in LSB of the step's settled change at the averagers (lsbin)
+* code step: against pair 9 at the same time after its E0 (settled, same loading)
+let ta = tsv + 54*tpv + 2*tpv
+let tb = ta + tpv
+meas tran smi avg sm from=$&ta to=$&tb
+let ta = tsv + 162*tpv + 2*tpv
+let tb = ta + tpv
+meas tran smf avg sm from=$&ta to=$&tb
+let lsbin = abs(smf - smi)/7
+let tol = 0.25*lsbin
+let tstep = tsv + 146*tpv + 3*tslv + wdv + toff
+let t8 = tsv + 144*tpv
+let t9 = tsv + 162*tpv
+let tset = -1
+let j = 0
+while j < 24
+  let ta = tstep - tpv + j*tslv
+  let tb = ta + tpv
+  meas tran sm8 avg sm from=$&ta to=$&tb
+  let ta = ta - t8 + t9
+  let tb = ta + tpv
+  meas tran sm9 avg sm from=$&ta to=$&tb
+  if abs(sm8 - sm9) > tol
+    let tset = ta - t9 + t8 + tpv - tstep
+  end
+  let j = j + 1
+end
+let settle_code_ns = 1e9*tset
+* change of SEL (pairs 1-8): against the last period before the window opens
+let tsw = 0
+let p = 1
+while p < 9
+  let tc = tsv + 18*p*tpv + dlv
+  let tw = rw[2*p]
+  let ta = tw - tpv
+  meas tran smw avg sm from=$&ta to=$&tw
+  let tset = 0
+  let j = 0
+  while j < 40
+    let ta = tc + j*tslv
+    let tb = ta + tpv
+    if tb < tw
+      meas tran smj avg sm from=$&ta to=$&tb
+      if abs(smj - smw) > tol
+        let tset = tb - tc
+      end
+    end
+    let j = j + 1
+  end
+  if tset > tsw
+    let tsw = tset
+  end
+  let p = p + 1
+end
+let settle_sel_ns = 1e9*tsw
+let lsb_at_averagers_mv = 1000*lsbin
+
+echo "out_mv_per_lsb = $&out_mv_per_lsb"
+echo "out_direct_mv_per_lsb = $&out_direct_mv_per_lsb"
+echo "out_exch_mv_per_lsb = $&out_exch_mv_per_lsb"
+echo "lsb_at_averagers_mv = $&lsb_at_averagers_mv"
+echo "static_direct_mean_lsb = $&static_direct_mean_lsb"
+echo "static_direct_spread_lsb = $&static_direct_spread_lsb"
+echo "static_exch_mean_lsb = $&static_exch_mean_lsb"
+echo "static_exch_spread_lsb = $&static_exch_spread_lsb"
+echo "static_max_lsb = $&static_max_lsb"
+echo "step1_offset_lsb = $&step1_offset_lsb"
+echo "resid_direct_mean_lsb = $&resid_direct_mean_lsb"
+echo "resid_direct_spread_lsb = $&resid_direct_spread_lsb"
+echo "resid_exch_mean_lsb = $&resid_exch_mean_lsb"
+echo "resid_exch_spread_lsb = $&resid_exch_spread_lsb"
+echo "resid_max_lsb = $&resid_max_lsb"
+echo "step_error_lsb = $&step_error_lsb"
+echo "settle_code_ns = $&settle_code_ns"
+echo "settle_sel_ns = $&settle_sel_ns"
 echo "strobes = $&strobes"
-echo "requests = $&requests"
+echo "window_error_ps = $&window_error_ps"
+echo "open_delay_ps = $&open_delay_ps"
+echo "open_spread_ps = $&open_spread_ps"
+echo "stb_path_ns = $&stb_path_ns"
+let d0 = dd[0]
+let dwp = (0.5 - d0)*5e-12*8/7
+let dwn = (-0.5 - d0)*5e-12*8/7
+set dwp = "$&dwp"
+set dwn = "$&dwn"
+set gs = "$&g"
+set ps = "$&pmax"
+
+* resolution: the first decision (line 0 direct) at +0.5 and -0.5 LSB, CMP preset opposite
+echo "ddet: run 2, line 0 direct at +0.5 LSB"
+alterparam dw0=$dwp
+alterparam cmp0=0
+reset
+tran 10p 40n
+let vd = v(vdd)[0]
+let vh = vd/2
+let v9 = 0.9*vd
+let xy = v(x) - v(y)
+let tsb = -1
+meas tran tsb when v(stb)=$&vh rise=1
+let tcm = -1
+meas tran tcm when v(cmp)=$&v9 rise=1 from=$&tsb
+let th = -1
+meas tran th when v(xdut.w)=$&vh fall=1
+let tr = th + 10e-12
+meas tran xyp find xy at=$&tr
+let read_pos_lsb = xyp/$gs
+let dpos = tcm - tsb
+if tcm < 0
+  let dpos = 1
+end
+set dpos = "$&dpos"
+echo "read_pos_lsb = $&read_pos_lsb"
+
+echo "ddet: run 3, line 0 direct at -0.5 LSB"
+alterparam dw0=$dwn
+alterparam cmp0=1
+reset
+tran 10p 40n
+let vd = v(vdd)[0]
+let vh = vd/2
+let v1 = 0.1*vd
+let xy = v(x) - v(y)
+let tsb = -1
+meas tran tsb when v(stb)=$&vh rise=1
+let tcm = -1
+meas tran tcm when v(cmp)=$&v1 fall=1 from=$&tsb
+let th = -1
+meas tran th when v(xdut.w)=$&vh fall=1
+let tr = th + 10e-12
+meas tran xyn find xy at=$&tr
+let read_neg_lsb = xyn/$gs
+let dneg = tcm - tsb
+if tcm < 0
+  let dneg = 1
+end
+let resolve_half_lsb_ns = 1e9*max($dpos, dneg)
+let cmp_ready_ns = 1e9*($ps + max($dpos, dneg))
+echo "read_neg_lsb = $&read_neg_lsb"
+echo "resolve_half_lsb_ns = $&resolve_half_lsb_ns"
+echo "cmp_ready_ns = $&cmp_ready_ns"
 .endc
 .end

@@ -1,32 +1,4 @@
-"""whole: the whole cattail circuit from reset, with the calibration logic in the loop.
-
-What it measures, and why this way:
-  1. From reset, at the corner's supply: the clock chain starts, the calibration logic
-     (rtl/cal_sar.sv, run by ngspice's d_cosim in Icarus, reaching the analog through kit
-     standard-cell buffers) searches the seven trims, raises DONE and gates its clock. A line
-     skew of several LSB is planted by the bench (PLANTED_SKEW below), so a calibration that
-     does nothing cannot pass: the figures that need a calibration are printed only when DONE and
-     CAL_OK are high and the eight pulse widths with the searched codes agree within the timing
-     residual budget (3 ps rms).
-  2. The same transient goes on after DONE (the record times are fixed, from the logic's fixed
-     cycle count; the bench fails if DONE is not up by the first record): two RF tones at
-     f_LO + 30 and f_LO + 50 MHz (0.1 Vpp differential per tone at the IF, from the nominal gain)
-     give sideband_db (wanted over image in z = I + jQ, worst tone) and power_mw (supply power
-     after DONE over the same 100 ns record); then one tone at f_LO + 10 MHz and one at
-     3 f_LO + 10 MHz (equal amplitude) give hrr3_cal_db with the searched codes, and the eight
-     pulse widths at the switch gates. Each record is one 100 ns period of the 10 MHz grid,
-     after a 10 ns guard.
-  3. A second transient loads the reset codes (all 8) through the same buffers and measures
-     hrr3_raw_db the same way. Mismatch samples skip it: no row reads hrr3_raw_db there.
-Prints: sideband_db, power_mw, hrr3_cal_db, hrr3_pass, hrr3_raw_db, cal_ok, done_ns, code0..code7,
-width_rms_ps, if_vpp. Exits non-zero when a simulation fails or DONE is not up in time.
-
-Runs under signoff as a command bench: reads $SIGNOFF_HEADER (models, corner, seed),
-$SIGNOFF_NETLIST (the listed cells) and works in $SIGNOFF_DIR. Each transient is one ngspice
-with one thread, run one after the other (signoff runs corners and samples side by side); KLU
-and device bypass keep the 2 us transient's run time down (the circuit switches at 1.2 GHz
-throughout, so the time step stays near 10 ps).
-"""
+"""Whole-circuit bench."""
 import os
 import re
 import subprocess
@@ -41,43 +13,58 @@ import post  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_LO = 300e6
 T_LO = 1 / F_LO
-
-# Calibration length, from rtl/cal_sar.sv: 2 + INIT_SETTLE + 3 + 33 (SETTLE + 3) = 524 ph0
-# cycles after reset release. The first record starts at T_A, six ph0 cycles later (the clock
-# chain's start takes about one); DONE must be up by then.
-CAL_CYCLES = 524
-T_RST = 5e-9
+T_RECORD = 100e-9
 T_GUARD = 10e-9
-T_A = T_RST + (CAL_CYCLES + 6) * T_LO
+T_RESET = 5e-9
 
-# Nominal small-signal gain at 30 MHz IF (bench im3, tt: 0.0703, CL about 23 dB); the tones are
-# set to 0.05 V / gain each, and the IF level actually reached is printed as if_vpp.
-GAIN_NOMINAL = 0.0703
+# Start the records at a fixed time after reset release. The logic takes a fixed number of
+# clock cycles from reset release to DONE (tests/tb_cal_sar.sv prints it), the clock chain
+# about two more to start; the bench fails if DONE is not up by then.
+CAL_CYCLES = 294
+T_RECORDS = T_RESET + (CAL_CYCLES + 6) * T_LO
 
-# The planted skew: extra load on the trim node of line 3 (phbuf XB3, node N), a 2 x 2 um
-# cap_mim_m3_1 (about 9 fF): +14.8 ps of line-3 delay at mid-code at tt (trim deck with the same
-# capacitor: 149.4 against 134.6 ps), about 2.8 LSB, a known skew the search must remove. A
-# 3 x 3 um capacitor gave +31 ps (5.9 LSB), which with the odd lines' own offset left line 3 at
-# the end of its range (code 0) and the search railed.
+# Set the two tones for at least 0.1 Vpp each at the IF from the lowest gain of the four corners
+# less 3 % (bench im3); the level reached is printed as if_vpp.
+GAIN_NOMINAL = 0.062
+F_TONES = (30e6, 50e6)
+F_IF = 10e6
+A_HRR = 0.2
+
+# Plant a known skew, so that a calibration that does nothing cannot pass. A 2 x 2 um MIM on
+# line 3's trim node adds 14.8 ps (2.8 LSB) at mid-code at tt.
 PLANTED_SKEW = "XPLANT xdut.xclk.xb3.n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 
-RESIDUAL_RMS_PS = 3.0      # timing residual budget after calibration (architecture, HRR3 split)
-HRR3_MISMATCH_MIN = 30.0   # the mismatch row's per-sample bar, for hrr3_pass
+# Timing residual budget after calibration (architecture, HRR3 split)
+RESIDUAL_RMS_PS = 3.0
 
-STDCELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2"]
 STDCELL_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+DECK_FILES = ["design/clkgen.spice", "design/cattail.spice", "bench/fixture.spice",
+              "bench/logic.spice"]
+
+IF_SAVE = "v(ifip) v(ifin) v(ifqp) v(ifqn) v(seg)"
+P_SAVE = " ".join(f"v(xdut.p{k})" for k in range(8))
+SAVE = f"{IF_SAVE} {P_SAVE} v(done) v(cal_ok) i(vdd)"
 
 
-def fail(msg):
-    sys.exit(f"whole: {msg}")
+def fail(message):
+    sys.exit(f"whole: {message}")
 
 
-def write_stdcells(path):
-    """Copy the kit's transistor netlists of the standard cells the decks use."""
+def kit_cells_needed(netlist):
+    """Kit standard cells the deck's own files use and the cell netlist does not define."""
+    used = set()
+    for name in DECK_FILES:
+        used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", open(os.path.join(ROOT, name)).read()))
+    defined = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", open(netlist).read(), re.M | re.I))
+    return sorted(used - defined)
+
+
+def write_stdcells(path, cells):
+    """Copy the kit's transistor netlists of the given standard cells."""
     text = open(STDCELL_LIB).read()
     out = []
-    for cell in STDCELLS:
+    for cell in cells:
         found = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
         if not found:
             fail(f"{cell} not found in {STDCELL_LIB}")
@@ -85,113 +72,78 @@ def write_stdcells(path):
     open(path, "w").write("\n".join(out) + "\n")
 
 
-def includes(run):
-    return "\n".join([
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {os.path.join(run, 'stdcells.spice')}",
-        f".include {ROOT}/design/clkgen.spice",
-        f".include {ROOT}/design/cattail.spice",
-        f".include {ROOT}/bench/fixture.spice",
-    ])
-
-
-IF_SAVE = "v(ifip) v(ifin) v(ifqp) v(ifqn) v(seg)"
-P_SAVE = " ".join(f"v(xdut.p{k})" for k in range(8))
-CAL_SAVE = f"{IF_SAVE} {P_SAVE} v(done) v(cal_ok) i(vdd)"
-OPTIONS = "option klu bypass=1"
-
-
-def seg_source(name, t0, first, count):
-    """Node seg: record indices first, first + 1, ... in count records after t0, each after a
-    guard, and -1 in the guards and after the last record."""
-    g, r = T_GUARD, 100e-9
+def seg_source(t_start, count):
+    """Node seg: record index j inside record j after t_start, each after a guard, else -1."""
     parts = []
     for j in range(count):
-        start = t0 + (j + 1) * g + j * r
-        parts.append(f"(time < {start:.6g}) ? -1 : (time < {start + r:.6g}) ? {first + j} :")
-    return f"{name} seg 0 V = " + "\n+ ".join(parts) + " -1"
+        start = t_start + (j + 1) * T_GUARD + j * T_RECORD
+        parts.append(f"(time < {start:.6g}) ? -1 : (time < {start + T_RECORD:.6g}) ? {j} :")
+    return "BSEG seg 0 V = " + "\n+ ".join(parts) + " -1"
 
 
-def records_stop(t0, count):
-    """Transient stop: 1 ns past the end of the last of count records after t0."""
-    return t0 + count * (T_GUARD + 100e-9) + 1e-9
+def records_stop(t_start, count):
+    """Stop 1 ns past the last record."""
+    return t_start + count * (T_GUARD + T_RECORD) + 1e-9
 
 
-def cal_deck(run, vdd):
-    arf2 = 0.05 / GAIN_NOMINAL
-    t1, t2 = T_A + T_GUARD + 100e-9, T_A + 2 * (T_GUARD + 100e-9)
-    meas = "\n".join(f"meas tran code_t{i} find v(t{i}) at={T_A:.6g}" for i in range(32))
-    return f"""whole, part 1: calibration from reset, then two tones and the HRR3 tones
-{includes(run)}
-.include {ROOT}/bench/logic.spice
-* ---- planted skew (bench)
+def deck(run):
+    a_tone = 0.05 / GAIN_NOMINAL
+    t1 = T_RECORDS + T_GUARD + T_RECORD
+    includes = "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
+                          f".include {os.environ['SIGNOFF_NETLIST']}",
+                          f".include {os.path.join(run, 'stdcells.spice')}"]
+                         + [f".include {ROOT}/{name}" for name in DECK_FILES])
+    measures = "\n".join(f"meas tran code_t{i} find v(t{i}) at={T_RECORDS:.6g}" for i in range(32))
+    return f"""whole circuit from reset
+{includes}
+
+* ---- planted skew
 {PLANTED_SKEW}
-* ---- RF after the calibration: two tones (record 0), f_LO + 10 MHz (record 1),
-* 3 f_LO + 10 MHz (record 2); nothing before T_A
-.param arf2={arf2:.6g} arf=0.2 flo=300e6 fif=10e6
-BRF rfs 0 V = (time < {T_A:.6g}) ? 0 : (time < {t1:.6g}) ?
-+ arf2*(sin(2*pi*(flo+30e6)*time) + sin(2*pi*(flo+50e6)*time + 0.7)) :
-+ (time < {t2:.6g}) ? arf*sin(2*pi*(flo+fif)*time) : arf*sin(2*pi*(3*flo+fif)*time)
-{seg_source('BSEG', T_A, 0, 3)}
+
+* ---- RF after calibration
+* Record 0 holds the two tones and the HRR wanted tone at f_LO + 10 MHz, record 1 the third
+* harmonic's tone at 3 f_LO + 10 MHz alone.
+.param atone={a_tone:.6g} ahrr={A_HRR} flo={F_LO:.6g} cload=1
+BRF rfs 0 V = (time < {T_RECORDS:.6g}) ? 0 : (time < {t1:.6g}) ?
++ atone*(sin(2*pi*(flo+{F_TONES[0]:.6g})*time) + sin(2*pi*(flo+{F_TONES[1]:.6g})*time + 0.7))
++ + ahrr*sin(2*pi*(flo+{F_IF:.6g})*time + 1.3) :
++ ahrr*sin(2*pi*(3*flo+{F_IF:.6g})*time)
+{seg_source(T_RECORDS, 2)}
+
 .control
 set num_threads=1
-{OPTIONS}
-save {CAL_SAVE} {" ".join(f"v(t{i})" for i in range(32))}
-tran 10p {records_stop(T_A, 3):.6g}
-{meas}
-write cal.raw {CAL_SAVE}
+option klu bypass=1
+save {SAVE} {" ".join(f"v(t{i})" for i in range(32))}
+tran 10p {records_stop(T_RECORDS, 2):.6g}
+{measures}
+write whole.raw {SAVE}
 .endc
 .end
 """
 
 
-def raw_deck(run):
-    t0 = 40e-9 - T_GUARD
-    return f"""whole, part 2: HRR3 at 10 MHz IF with the reset codes
-{includes(run)}
-.include {ROOT}/bench/codes.spice
-.param c0=8 c1=8 c2=8 c3=8 c4=8 c5=8 c6=8 c7=8
-* ---- planted skew (bench)
-{PLANTED_SKEW}
-.param arf=0.2 flo=300e6 fif=10e6
-BRF rfs 0 V = (time < {t0 + T_GUARD + 100e-9:.6g}) ? arf*sin(2*pi*(flo+fif)*time) :
-+ arf*sin(2*pi*(3*flo+fif)*time)
-{seg_source('BSEG0', t0, 1, 2)}
-.control
-set num_threads=1
-{OPTIONS}
-save {IF_SAVE}
-tran 10p {records_stop(t0, 2):.6g}
-write raw.raw {IF_SAVE}
-.endc
-.end
-"""
-
-
-def start(run, name, deck):
-    path = os.path.join(run, f"{name}.sp")
-    open(path, "w").write(deck)
-    log = open(os.path.join(run, f"{name}.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", path], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(proc, run, name):
-    if proc.wait() != 0:
-        fail(f"ngspice failed on {name}.sp (see {name}.log)")
-    log = open(os.path.join(run, f"{name}.log")).read()
+def run_ngspice(run):
+    path = os.path.join(run, "whole.sp")
+    open(path, "w").write(deck(run))
+    log_path = os.path.join(run, "whole.log")
+    print(f"whole: ngspice on {path}, one thread", flush=True)
+    with open(log_path, "w") as log:
+        rc = subprocess.call(["ngspice", "-b", path], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    log = open(log_path).read()
+    if rc != 0:
+        fail(f"ngspice exited {rc} (see whole.log)")
     if re.search(r"^Error|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
-        fail(f"ngspice reported an error on {name}.sp (see {name}.log)")
-    return m.read_raw(os.path.join(run, f"{name}.raw")), log
+        fail("ngspice reported an error (see whole.log)")
+    return m.read_raw(os.path.join(run, "whole.raw")), log
 
 
 def searched_codes(log, vdd):
-    """Codes on the analog side (after the buffers) at T_A, from the deck's measures."""
+    """Codes on the analog side of the buffers at the first record."""
     bits = []
     for i in range(32):
         found = re.search(rf"^code_t{i}\s*=\s*(\S+)", log, re.M)
         if not found:
-            fail(f"the measure of trim bit t{i} is missing from cal.log")
+            fail(f"the measure of trim bit t{i} is missing from whole.log")
         value = float(found.group(1))
         if vdd * 0.1 < value < vdd * 0.9:
             fail(f"trim bit t{i} is at {value:.3f} V at the first record, neither 0 nor 1")
@@ -202,9 +154,9 @@ def searched_codes(log, vdd):
 def crossings(t, y, level):
     """Rising and falling crossing times of y through level, linearly interpolated."""
     above = y > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    tc = t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
-    rising = above[idx + 1]
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[index] + (level - y[index]) * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+    rising = above[index + 1]
     return tc[rising], tc[~rising]
 
 
@@ -221,84 +173,69 @@ def widths_ps(t, r, vdd):
     return out
 
 
-def hrr3(v, k_fund, k_harm):
-    t, r0 = post.record(v, k_fund, post.IF_NAMES)
-    _, r3 = post.record(v, k_harm, post.IF_NAMES)
-    return t, m.hrr_db(t, post.z_of(r0), post.z_of(r3), 10e6)
-
-
-def is_mismatch_sample():
-    """A mismatch sample run: the header switches the kit's mismatch on."""
-    return re.search(r"MC_MM_SWITCH\s*=\s*1", open(os.environ["SIGNOFF_HEADER"]).read()) is not None
-
-
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # build the logic and the kit cells
+    print("whole: compiling rtl/cal_sar.sv", flush=True)
     vvp = os.path.join(run, "cal_sar.vvp")
     if subprocess.call(["iverilog", "-g2012", "-o", vvp, f"{ROOT}/rtl/cal_sar_cosim.sv",
                         f"{ROOT}/rtl/cal_sar.sv"]) != 0:
         fail("iverilog failed on rtl/cal_sar.sv")
-    write_stdcells(os.path.join(run, "stdcells.spice"))
+    write_stdcells(os.path.join(run, "stdcells.spice"),
+                   kit_cells_needed(os.environ["SIGNOFF_NETLIST"]))
 
-    # one ngspice at a time: signoff runs corners and samples side by side, one core each
-    v, log = finish(start(run, "cal", cal_deck(run, vdd)), run, "cal")
+    # simulate from reset through both records
+    v, log = run_ngspice(run)
     t = v["time"]
+
+    # check the calibration finished in time
     up = np.nonzero(v["v(done)"] > vdd / 2)[0]
     if up.size == 0:
-        fail(f"DONE never rose within {records_stop(T_A, 3) * 1e9:.0f} ns of simulated time")
+        fail(f"DONE never rose within {records_stop(T_RECORDS, 2) * 1e9:.0f} ns")
     t_done = t[up[0]]
-    if t_done > T_A:
+    if t_done > T_RECORDS:
         fail(f"DONE rose at {t_done * 1e9:.1f} ns, after the first record's start "
-             f"({T_A * 1e9:.1f} ns)")
+             f"({T_RECORDS * 1e9:.1f} ns)")
     cal_ok = int(v["v(cal_ok)"][-1] > vdd / 2)
     codes = searched_codes(log, vdd)
 
-    # record 0: two tones after DONE, with the supply current
+    # read record 0: two tones, the HRR wanted tone, supply power
     supply = "i(vdd)" if "i(vdd)" in v else "vdd#branch"
-    tr, rec = post.record(v, 0, post.IF_NAMES + [supply])
-    z = post.z_of(rec)
-    sideband = m.sideband_db(tr, z, [30e6, 50e6])
-    if_vpp = 2 * min(abs(m.tone(tr, z, 30e6)), abs(m.tone(tr, z, 50e6)))
-    power_mw = vdd * -float(np.mean(rec[supply])) * 1e3
+    t0, r0 = post.record(v, 0, post.IF_NAMES + [supply])
+    z0 = post.z_of(r0)
+    sideband = m.sideband_db(t0, z0, F_TONES)
+    if_vpp = 2 * min(abs(m.tone(t0, z0, f)) for f in F_TONES)
+    power_mw = vdd * -float(np.mean(r0[supply])) * 1e3
 
-    # records 1 and 2: HRR3 with the searched codes; pulse widths over record 1
-    tc, hrr3_cal = hrr3(v, 1, 2)
-    _, rp = post.record(v, 1, [f"v(xdut.p{k})" for k in range(8)])
-    w = widths_ps(tc, rp, vdd)
-    width_rms = float(np.std(w))
+    # read record 1: the third harmonic's tone, and the pulse widths
+    t1, r1 = post.record(v, 1, post.IF_NAMES + [f"v(xdut.p{k})" for k in range(8)])
+    hrr3 = m.hrr_db(t0, z0, post.z_of(r1), F_IF)
+    widths = widths_ps(t1, r1, vdd)
+    width_rms = float(np.std(widths))
     valid = cal_ok == 1 and width_rms <= RESIDUAL_RMS_PS
-
-    hrr3_raw = None
-    if not is_mismatch_sample():
-        vr, _ = finish(start(run, "raw", raw_deck(run)), run, "raw")
-        _, hrr3_raw = hrr3(vr, 1, 2)
 
     print(f"done_ns = {t_done * 1e9:.2f}")
     print(f"cal_ok = {cal_ok}")
-    for k, c in enumerate(codes):
-        print(f"code{k} = {c}")
+    for k, code in enumerate(codes):
+        print(f"code{k} = {code}")
+    for k, width in enumerate(widths):
+        print(f"width{k}_ps = {width:.2f}")
     print(f"width_rms_ps = {width_rms:.3f}")
-    print(f"width_min_ps = {min(w):.2f}")
-    print(f"width_max_ps = {max(w):.2f}")
-    if hrr3_raw is None:
-        print("hrr3_raw_db: not measured in a mismatch sample (no row reads it there)")
-    else:
-        print(f"hrr3_raw_db = {hrr3_raw:.3f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"if_vpp = {if_vpp:.4f}")
-    print(f"hrr3_pass = {int(valid and hrr3_cal >= HRR3_MISMATCH_MIN)}")
-    print(f"hrr3_searched_db = {hrr3_cal:.3f}")
+    print(f"hrr3_searched_db = {hrr3:.3f}")
     if valid:
-        print(f"hrr3_cal_db = {hrr3_cal:.3f}")
+        print(f"hrr3_cal_db = {hrr3:.3f}")
         print(f"sideband_db = {sideband:.3f}")
     else:
-        print("calibration not valid (CAL_OK low or widths beyond the residual budget): "
-              "hrr3_cal_db and sideband_db are not printed")
+        print("whole: calibration not valid (CAL_OK low or widths beyond the residual budget), "
+              "so hrr3_cal_db and sideband_db are not printed")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except m.MeasureError as e:
-        fail(str(e))
+    except m.MeasureError as error:
+        fail(str(error))

@@ -1,17 +1,22 @@
-* cattail: the whole mixer (the level above the leaf cells; included by decks, not a listed cell).
-* Clock chain (clkgen), switching core, duty-cycle detector and comparator. The calibration logic
-* (rtl/cal_sar.sv) sits beside it in the whole-circuit deck and reaches T, SEL, CHOP, STRB and EN
-* through kit standard-cell buffers; CLK is the logic's clock (ph0 tap), CMP its comparator input.
-* Estimated wire loads are explicit capacitors marked "est. wire".
+* cattail mixer
 .subckt cattail VDD VSS CKP CKN RST_N RFP RFN IFIP IFIN IFQP IFQN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
-+ SEL0 SEL1 SEL2 CHOP STRB EN CMP CLK
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 CHOP STRB EN CMP CLK
+
+* clock chain
 Xclk CKP CKN RST_N T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + P0 P1 P2 P3 P4 P5 P6 P7 CLK RUN VDD VSS clkgen
+
+* switching core
 Xcore RFP RFN P0 P1 P2 P3 P4 P5 P6 P7 IFIP IFIN IFQP IFQN VSS core
-Xdet P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 CHOP STRB EN X Y STB VDD VSS ddet
+
+* detector and comparator
+Xdet P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 CHOP STRB EN X Y STB VDD VSS ddet
 Xcmp X Y STB CMP VDD VSS sarcmp
-* est. wire: each pulse line runs from its driver across the switch array to the detector tap
+
+* est. wire: pulse lines across the switch array to the detector
 CW0 P0 VSS 15f
 CW1 P1 VSS 15f
 CW2 P2 VSS 15f
@@ -20,7 +25,8 @@ CW4 P4 VSS 15f
 CW5 P5 VSS 15f
 CW6 P6 VSS 15f
 CW7 P7 VSS 15f
-* est. wire: RF feed to the 32 branch heads, IF outputs to the pads of the ADC inputs
+
+* est. wire: RF feed to the 32 branch heads, IF outputs to the ADC inputs
 CWRP RFP VSS 20f
 CWRN RFN VSS 20f
 CWIP IFIP VSS 10f

@@ -1,175 +1,201 @@
-* ddet: duty-cycle detector of cattail-mixer (calibration path).
-* Ports: P0..P7 SEL0 SEL1 SEL2 CHOP STRB EN X Y STB VDD VSS
-*
-* Compares the width of P_SEL with the mean width of P0..P7 as two DC levels:
-*  - P_SEL path: each line has its own 10 kohm res_high_po (RA_k) into a 0.2 V node; nfet
-*    switches send line SEL to node S and every other line to a dummy sink DUM (same
-*    switch, same kind of capacitor), so all eight lines carry the same load current and
-*    droop alike: an unselected line differs from the selected one only by which capacitor
-*    it charges. S, M and DUM each have 0.29 pF.
-*  - mean path: eight equal 10 kohm res_high_po (RB_k) and switches into node M.
-*  - CHOP=0: S -> channel A (output X), M -> channel B (output Y); CHOP=1 exchanged.
-*  - channels A and B are equal two-section RC ladders (24 k, 86 fF; 57 k, about 50 fF with
-*    the comparator gate). With the input section (10 k, 0.29 pF) P_SEL sees three poles.
-*  - DC gain of every path is exactly 1 (no DC path to ground): X-Y = vdd*(w_SEL - w_mean)/T.
-*  - STB: B = STRB sampled at the rising edge of PS = P_((SEL+2) mod 8); C = B sampled at
-*    the next rising edge; STB = B and not C: one strobe per STRB rising edge, high from the
-*    start of the first whole pulse of PS after STRB rose, for one LO period (the comparator
-*    needs about 0.9 ns at tt; it decides at the rising edge). STRB must be low for at least
-*    one LO period between requests. s = 2 puts the strobe where the ripple of the P_SEL
-*    channel crosses its mean (bench/ddet.sp).
-*  - EN=0: all switches open (no current from the lines), flops cleared, STB low.
-* Line load: two resistor heads (about 1 fF each) and one minimum NAND2 input (about 1.2 fF),
-* the same on every line.
-.subckt ddet P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 CHOP STRB EN X Y STB VDD VSS
+* ddet: windowed duty-cycle detector
+.subckt ddet P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 CHOP STRB EN X Y STB VDD VSS
 
-* ---- select decode (kit cells): D_j = (SEL == j) and EN; U_j = EN and not D_j ----
-XIS0 SEL0 VSS VSS VDD VDD SB0 sky130_fd_sc_hd__inv_1
-XIS1 SEL1 VSS VSS VDD VDD SB1 sky130_fd_sc_hd__inv_1
-XIS2 SEL2 VSS VSS VDD VDD SB2 sky130_fd_sc_hd__inv_1
-XDA0 SB0 SB1 SB2 EN VSS VSS VDD VDD D0 sky130_fd_sc_hd__and4_1
-XDA1 SEL0 SB1 SB2 EN VSS VSS VDD VDD D1 sky130_fd_sc_hd__and4_1
-XDA2 SB0 SEL1 SB2 EN VSS VSS VDD VDD D2 sky130_fd_sc_hd__and4_1
-XDA3 SEL0 SEL1 SB2 EN VSS VSS VDD VDD D3 sky130_fd_sc_hd__and4_1
-XDA4 SB0 SB1 SEL2 EN VSS VSS VDD VDD D4 sky130_fd_sc_hd__and4_1
-XDA5 SEL0 SB1 SEL2 EN VSS VSS VDD VDD D5 sky130_fd_sc_hd__and4_1
-XDA6 SB0 SEL1 SEL2 EN VSS VSS VDD VDD D6 sky130_fd_sc_hd__and4_1
-XDA7 SEL0 SEL1 SEL2 EN VSS VSS VDD VDD D7 sky130_fd_sc_hd__and4_1
-XDU0 D0 EN VSS VSS VDD VDD U0 sky130_fd_sc_hd__and2b_1
-XDU1 D1 EN VSS VSS VDD VDD U1 sky130_fd_sc_hd__and2b_1
-XDU2 D2 EN VSS VSS VDD VDD U2 sky130_fd_sc_hd__and2b_1
-XDU3 D3 EN VSS VSS VDD VDD U3 sky130_fd_sc_hd__and2b_1
-XDU4 D4 EN VSS VSS VDD VDD U4 sky130_fd_sc_hd__and2b_1
-XDU5 D5 EN VSS VSS VDD VDD U5 sky130_fd_sc_hd__and2b_1
-XDU6 D6 EN VSS VSS VDD VDD U6 sky130_fd_sc_hd__and2b_1
-XDU7 D7 EN VSS VSS VDD VDD U7 sky130_fd_sc_hd__and2b_1
-* exchange controls: CD = EN and not CHOP (direct), CX = EN and CHOP (exchanged)
-XCD CHOP EN VSS VSS VDD VDD CD sky130_fd_sc_hd__and2b_1
-XCX CHOP EN VSS VSS VDD VDD CX sky130_fd_sc_hd__and2_1
+* Each line keeps its own averaging node A_k whether it is selected or not, so every line
+* carries the same current and droops alike. SEL_k only connects A_k to the bus SB.
+* The mean takes eight 8 x RA resistors into M. No node has a DC path to ground.
+* Resistors: res_high_po w=1, about 325 ohm/um plus 380 ohm of heads.
 
-* ---- per-line input network (identical on every line) ----
-* RA, RB: 10 kohm res_high_po, w=0.35 (narrowest: least head capacitance per ohm, about 1 fF
-* at the line end); 10 k keeps the line load small and the input pole short; the load
-* current (about 0.16 mA per resistor while the line is high) is the same on every line.
-* Switches: nfet w=4 (about 150 ohm) at the 0.2 V end, where the swing is small, so the
-* voltage dependence of their resistance stays well below 1 % of RA.
-XRA0 P0 A0 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS0 A0 D0 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU0 A0 U0 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB0 P0 B0 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM0 B0 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA1 P1 A1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS1 A1 D1 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU1 A1 U1 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB1 P1 B1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM1 B1 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA2 P2 A2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS2 A2 D2 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU2 A2 U2 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB2 P2 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM2 B2 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA3 P3 A3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS3 A3 D3 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU3 A3 U3 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB3 P3 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM3 B3 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA4 P4 A4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS4 A4 D4 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU4 A4 U4 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB4 P4 B4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM4 B4 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA5 P5 A5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS5 A5 D5 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU5 A5 U5 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB5 P5 B5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM5 B5 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA6 P6 A6 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS6 A6 D6 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU6 A6 U6 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB6 P6 B6 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM6 B6 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA7 P7 A7 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMS7 A7 D7 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU7 A7 U7 DUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB7 P7 B7 VSS sky130_fd_pr__res_high_po w=0.35 l=9.3
-XMM7 B7 EN M VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* line 0 averager: RA 5 kohm into 0.30 pF (1.5 ns)
+XRA0 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME0 AE0 EN A0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA0 A0 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS0 A0 SEL0 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input-section capacitors: 12 x 12 um cap_mim_m3_1, about 0.29 pF each (S: pole of 2.9 ns
-* with RA; DUM as S so unselected lines see what the selected one sees; M as S for symmetry)
-XC0S S VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC0M M VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC0D DUM VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* est. wire: S, M and DUM collect eight switches each
-CWS S VSS 3f
+* line 1 averager
+XRA1 P1 AE1 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME1 AE1 EN A1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA1 A1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS1 A1 SEL1 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line 2 averager
+XRA2 P2 AE2 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME2 AE2 EN A2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA2 A2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS2 A2 SEL2 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line 3 averager
+XRA3 P3 AE3 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME3 AE3 EN A3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA3 A3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS3 A3 SEL3 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line 4 averager
+XRA4 P4 AE4 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME4 AE4 EN A4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA4 A4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS4 A4 SEL4 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line 5 averager
+XRA5 P5 AE5 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME5 AE5 EN A5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA5 A5 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS5 A5 SEL5 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line 6 averager
+XRA6 P6 AE6 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME6 AE6 EN A6 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA6 A6 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS6 A6 SEL6 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line 7 averager
+XRA7 P7 AE7 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XME7 AE7 EN A7 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCA7 A7 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XMS7 A7 SEL7 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mean: eight 40 kohm resistors into M (eight in parallel equal one RA)
+* EN switches w=0.5: eight in parallel match the two w=4 switches of the SEL path
+XRM0 P0 ME0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM0 ME0 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM1 P1 ME1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM1 ME1 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM2 P2 ME2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM2 ME2 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM3 P3 ME3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM3 ME3 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM4 P4 ME4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM4 ME4 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM5 P5 ME5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM5 ME5 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM6 P6 ME6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM6 ME6 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRM7 P7 ME7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
+XMM7 ME7 EN M VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* est. wire: the bus collects eight switches, M eight resistors
+CWSB SB VSS 3f
 CWM M VSS 3f
-CWD DUM VSS 3f
 
-* ---- exchange at the channel inputs (nfet w=1 at 0.2 V, in series with 24 k) ----
-XSW1 S CD CHA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW2 M CD CHB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW3 S CX CHB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW4 M CX CHA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second poles: 5 kohm into 0.30 pF on both channels, so both see the same source
+XR2S SB S2 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XC2S S2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XR2M M M2 VSS sky130_fd_pr__res_high_po w=1 l=14.22
+XC2M M2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* ---- two equal channels: 24 k / 86 fF, then 57 k / (20 fF + comparator gate) ----
-* values from a settling-against-ripple trade: 8 LSB step to 0.25 LSB within 40 ns at the
-* slow R and C corner, least ripple at 300 MHz with the comparator's gate on the last node
-XR1A CHA NA VSS sky130_fd_pr__res_high_po w=0.35 l=23.7
-XC1A NA VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XR2A NA X VSS sky130_fd_pr__res_high_po w=0.35 l=57.6
-XC2A X VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XR1B CHB NB VSS sky130_fd_pr__res_high_po w=0.35 l=23.7
-XC1B NB VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XR2B NB Y VSS sky130_fd_pr__res_high_po w=0.35 l=57.6
-XC2B Y VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-* est. wire: channel outputs to the comparator
+* exchange: CHOP low puts S2 on CA (to X) and M2 on CB (to Y)
+XICP CHB CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XICN CHB CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC1 S2 CHB CA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 M2 CHB CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 S2 CHOP CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4 M2 CHOP CA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integrator: 12 kohm into 0.8 pF per side (kT/C of X-Y about 0.1 mV)
+XRIA CA XA VSS sky130_fd_pr__res_high_po w=1 l=35.8
+XRIB CB XB VSS sky130_fd_pr__res_high_po w=1 l=35.8
+* hold switches: closed only during the window (W), so the reset of X-Y carries no ripple
+* current and leaves X-Y at zero when the window opens
+XMHA XA W X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHB XB W Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCIX X VSS sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
+XCIY Y VSS sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
+* reset: X shorted to Y until the window opens
+XMRS X RSTI Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* window clock PL = P_(REF-1): its rise samples STRB, its fall (the rise of P_REF, one
+* pulse gap earlier) opens and closes the window. Pseudo-nmos mux, idle with REF all low.
+XPU PLB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XQL0 NL0 P7 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR0 PLB REF0 NL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL1 NL1 P0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR1 PLB REF1 NL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL2 NL2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR2 PLB REF2 NL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL3 NL3 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR3 PLB REF3 NL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL4 NL4 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR4 PLB REF4 NL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL5 NL5 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR5 PLB REF5 NL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL6 NL6 P5 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR6 PLB REF6 NL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQL7 NL7 P6 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQR7 PLB REF7 NL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* est. wire: the mux node spans the eight legs
+CWPL PLB VSS 4f
+XPLP PL PLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPLN PL PLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+
+* STRBB: low while a window is requested
+XSBP STRBB STRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSBN STRBB STRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* F1: TSPC flop on the rise of PL, Q1 = STRB; it has the pulse width (417 ps) to settle
+XF1A F1N STRBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF1B F1X PL F1N VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF1C F1X STRBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF1D F1Y PL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF1E F1Y F1X F1M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XF1F F1M PL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XF1G Q1 F1Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF1H Q1 PL F1K VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF1I F1K F1Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* F2: TSPC flop on the fall of PL, RSTI = not Q1; its fall opens the window. RSTI set while
+* STRB is low.
+XF2A F2X Q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF2B F2X PL F2N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF2C F2N Q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF2D F2Y PL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2E F2M PL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XF2F F2Y F2X F2M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XF2G F2K F2Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2H RSTI PL F2K VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2I RSTI F2Y F2Z VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF2T F2Z STRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* set while STRB is low, ahead of INT (stronger than F4's), so W stays low between windows
+XF2S RSTI STRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+
+* F3: as F2, D = RSTI, Q3 cleared while STRB is low
+XF3A F3X RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF3B F3X PL F3N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF3C F3N RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF3D F3Y PL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3E F3M PL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XF3F F3Y F3X F3M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XF3R F3R STRBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF3G F3K F3Y F3R VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF3H Q3 PL F3K VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF3I Q3 F3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3S Q3 STRBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* F4: as F2, D = Q3, INT = not Q3; its fall closes the window. INT set while STRB is low.
+XF4A F4X Q3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF4B F4X PL F4N VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF4C F4N Q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF4D F4Y PL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF4E F4M PL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XF4F F4Y F4X F4M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XF4G F4K F4Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF4H INT PL F4K VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF4I INT F4Y F4Z VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF4T F4Z STRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF4S INT STRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* strobe: STB = not INT, high from the window's end until STRB falls
+XSTP STB INT VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XSTN STB INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* window: W passes INT through a pfet while RSTI is low, so both window edges come from
+* the flops through the same device (the STB inverter is not in the closing path). The
+* pfet pulls W only down to its threshold at the close: STB then takes W to ground.
+XWP W RSTI INT VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.26 ps=3.26
+XWNA W RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWNB W STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* est. wire: X, Y and STB to the comparator
 CWX X VSS 2f
 CWY Y VSS 2f
-
-* ---- strobe pulse select: PS = P_((SEL+2) mod 8) ----
-* one minimum NAND2 per line (same input load on every line): NK_k = not(P_k and D_((k-2) mod 8))
-XNP0A NK0 P0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP0B NK0 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN0A NK0 P0 NS0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN0B NS0 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP1A NK1 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP1B NK1 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN1A NK1 P1 NS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN1B NS1 D7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP2A NK2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP2B NK2 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN2A NK2 P2 NS2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN2B NS2 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP3A NK3 P3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP3B NK3 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN3A NK3 P3 NS3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN3B NS3 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP4A NK4 P4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP4B NK4 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN4A NK4 P4 NS4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN4B NS4 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP5A NK5 P5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP5B NK5 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN5A NK5 P5 NS5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN5B NS5 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP6A NK6 P6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP6B NK6 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN6A NK6 P6 NS6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN6B NS6 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP7A NK7 P7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNP7B NK7 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN7A NK7 P7 NS7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNN7B NS7 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* OR of the eight products: two NAND4 of the NAND2 outputs, then OR2
-XPS0 NK0 NK1 NK2 NK3 VSS VSS VDD VDD PSA sky130_fd_sc_hd__nand4_1
-XPS1 NK4 NK5 NK6 NK7 VSS VSS VDD VDD PSB sky130_fd_sc_hd__nand4_1
-XPSO PSA PSB VSS VSS VDD VDD PS sky130_fd_sc_hd__or2_1
-
-* ---- one strobe per request ----
-* B: STRB sampled at the start of PS; C: B one LO period later; STB = B and not C and EN
-XFB PS STRB EN VSS VSS VDD VDD BQ sky130_fd_sc_hd__dfrtp_1
-XFC PS BQ EN VSS VSS VDD VDD CQ sky130_fd_sc_hd__dfrtp_1
-XSG CQ BQ EN VSS VSS VDD VDD STBI sky130_fd_sc_hd__and3b_1
-XSB STBI VSS VSS VDD VDD STB sky130_fd_sc_hd__buf_2
-* est. wire: STB to the comparator
 CWSTB STB VSS 3f
 .ends ddet

@@ -11,17 +11,18 @@ export PLATFORM    = sky130hd
 # it to its run folder; a run by hand lands in build/flow, which git ignores.
 export WORK_HOME ?= $(CATTAIL_ROOT)/build/flow
 
-# SystemVerilog (typedef enum, always_ff, always_latch, functions) through Yosys's slang front
-# end; the module parameters keep the defaults the analog benches assume (SETTLE = 12).
+# SystemVerilog through Yosys's slang front end, with the module's default parameters
 export VERILOG_FILES      = $(CATTAIL_ROOT)/rtl/cal_sar.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_CFG_DIR)/constraint.sdc
 
-# Yosys's full synthesis script, its own ABC pass included: on this datapath (4- to 8-bit adds,
-# clamps and muxes) it gives 508 cells and a 2 ns shorter worst path at the slow corner than
-# SYNTH_ARGS = -noabc (674 cells).
-# ABC's delay target is in ps; the flow would otherwise read the SDC's 3.333 (ns) as 3.333 ps.
-export ABC_CLOCK_PERIOD_IN_PS = 3333
+# Map adders with ABC, not the kit's full-adder cells: a fa_2 carry takes about 0.9 ns at the
+# slow corner, so a 6-bit ripple alone would fill a 3.333 ns cycle.
+export ADDER_MAP_FILE =
+
+# ABC's delay target, in ps. Synthesis maps with the typical library, which is about 2.5 times
+# faster than the slow corner the block must close at, so ABC aims at 1.5 ns.
+export ABC_CLOCK_PERIOD_IN_PS = 1500
 
 # Two Liberty corners of the kit at the ends of the project's corner table; synthesis maps with
 # the platform's typical library (LIB_FILES), every timing step from placement on uses both.
@@ -37,7 +38,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 500 cells: a 40% utilisation leaves the router room and keeps the block small.
+# A 40% utilisation leaves the router room and keeps the block small.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 # The ports sit on met2/met3 at the die edge; 5 um between die and core keeps them clear of the
@@ -48,8 +49,8 @@ export CORE_MARGIN      = 5
 # Two threads: the budget of the CI runner.
 export NUM_CORES ?= 2
 
-# Clock tree on gclk only. clk itself reaches two cells, the clock gate's latch and its AND
-# (rtl/cal_sar.sv, module cg): given the whole clock, CTS balances the latch as if it were a
+# Clock tree on gclk only. clk itself reaches three cells, the gate's enable flop, its latch and
+# its AND (rtl/cal_sar.sv): given the whole clock, CTS balances the latch as if it were a
 # register behind the gate and delays its clock by the gated tree's insertion delay, so the
 # latch would release the enable after clk has risen at the AND (a clock-gating violation).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gclk

@@ -1,59 +1,19 @@
-// cal_sar: start-up calibration of the eight pulse-line trims (architecture.md, "Calibration").
-//
-// The duty detector compares the width of pulse p_SEL with the mean of all eight pulses; the
-// comparator answers CMP one strobe after each STRB request. With CHOP = 0, CMP = 1 means p_SEL
-// is wider than the mean; with CHOP = 1 the channels are exchanged and the sense is inverted.
-//
-// Line 0 stays at mid-code. Seven 4-bit SAR searches, each on a pulse whose other edge is final:
-//   step  line  pulse  sense                                            CHOP (ALT_CHOP = 1)
-//    1     3     p3    fwd   (higher code moves the start later: narrower)  0 then 1
-//    2     6     p6    fwd                                                   0
-//    3     1     p1    fwd                                                   1
-//    4     4     p4    fwd                                                   0
-//    5     5     p0    back  (higher code moves the end later: wider)       1
-//    6     2     p5    back                                                  0
-//    7     7     p2    back                                                  1
-// SAR from the MSB: fwd keeps the trial bit when the pulse reads wider, back when it reads
-// narrower ("wider" = CMP xor CHOP).
-// Step 1 is searched direct (c_d) and exchanged (c_x): o = (c_d - c_x)/2 is the static offset of
-// detector and comparator in LSB, and step 1 loads round((c_d + c_x)/2). Steps 2-7 are searched
-// once and load round(c - o) (fwd direct, back exchanged) or round(c + o) (fwd exchanged, back
-// direct). Arithmetic is in half-LSB integers, rounding half up, clamped to 0..15. A search that
-// ends at 0 or 15 has railed.
-// Why steps 2-7 alternate CHOP: o is known to +-0.5 LSB only (two floored SAR results). Its error
-// biases every later reading the same way in one CHOP state and the opposite way in the other;
-// p7 takes minus the sum of the other seven width errors, so with all six direct it would carry
-// six times the error (up to 3 LSB), with three and three it carries none. ALT_CHOP = 0 gives the
-// all-direct order for comparison (tests/tb_cal_sar.sv prints both sweeps).
-// The eighth test reads p7 (a higher line-7 code narrows it) with line 7 at code+3 (must read
-// narrower) and at code-3 (must read wider), each one direct decision at a code shifted by +o,
-// then restores line 7. CAL_OK = both as expected and no search railed.
-// Then DONE = 1, EN = 0 (detector and comparator off), and the clock of every flop is gated off.
-// DONE, CAL_OK and TRIM hold until reset.
-//
-// One decision (design review R9): trial code, SEL and CHOP are loaded at one clk edge; SETTLE
-// cycles later STRB is high for one cycle (edge 0); CMP is sampled by one synchronising flop at
-// edge 2 only; the search uses that value at edge 3 and loads the next trial code there.
-// Decisions: 8 + 6 x 4 + 2 = 34. Cycles from reset release to DONE:
-// 2 (reset synchroniser) + INIT_SETTLE + 3 + 33 x (SETTLE + 3) = 524 with the defaults
-// (1.75 us at 300 MHz).
-//
-// clk: ph0 of the 300 MHz LO. rst_n: active low, asserted asynchronously, released through a
-// two-flop synchroniser. All outputs are registered; reset: trims 8, SEL 0, CHOP 0, STRB 0,
-// EN 1, DONE 0, CAL_OK 0.
-// trim[4m+3:4m] is the code of line m; a higher code delays both edges of line m.
+// Pulse-line trim search
 
 `timescale 1ns/1ps
 
 module cal_sar #(
-    parameter int SETTLE      = 12,   // ph0 cycles from a code change to the strobe request
-    parameter int INIT_SETTLE = 24,   // ph0 cycles from reset release to the first request
-    parameter bit ALT_CHOP    = 1'b1  // steps 2-7 alternate direct/exchanged (0: all direct)
+    parameter int SETTLE      = 2,     // code change to window request, ph0 cycles
+    parameter int SETTLE_SEL  = 4,     // same after a change of SEL
+    parameter int INIT_SETTLE = 7,     // same for the first decision after reset
+    parameter int NWIN        = 2,     // detector window, LO periods
+    parameter bit ALT_CHOP    = 1'b1   // steps 2-7 alternate direct and exchanged
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        cmp,
-    output logic [2:0]  sel,
+    output logic [7:0]  sel,
+    output logic [7:0]  ref_line,
     output logic        chop,
     output logic        strb,
     output logic        en,
@@ -62,32 +22,59 @@ module cal_sar #(
     output logic        cal_ok
 );
 
-    localparam logic [3:0]  MID      = 4'b1000;
-    localparam logic [31:0] TRIM_MID = {8{MID}};
-    localparam int          CW       = $clog2(INIT_SETTLE > SETTLE ? INIT_SETTLE : SETTLE);
+    localparam logic [3:0] MID      = 4'b1000;
+    localparam int         LONGEST  = (INIT_SETTLE > SETTLE_SEL ? INIT_SETTLE : SETTLE_SEL) + NWIN + 3;
+    localparam int         CW       = $clog2(LONGEST + 1);
+    localparam int         REQUEST  = NWIN + 4;   // cycles left when STRB rises
+    localparam logic [CW-1:0] LEFT_CODE   = CW'(SETTLE + NWIN + 3);
+    localparam logic [CW-1:0] LEFT_SEL    = CW'(SETTLE_SEL + NWIN + 3);
+    localparam logic [CW-1:0] LEFT_INIT   = CW'(INIT_SETTLE + NWIN + 3);
 
-    // Decision sequencer: S_INIT selects p3 at the first edge after reset release, S_WAIT counts settling, S_REQ holds STRB (edge 0 -> edge 1),
-    // S_SYNC samples CMP (edge 2), S_DEC uses it (edge 3), S_DONE after the last decision.
-    typedef enum logic [2:0] {S_INIT, S_WAIT, S_REQ, S_SYNC, S_DEC, S_DONE} state_t;
+    // Keep every decision longer than the candidate pipeline (seven stages)
+    localparam int SHORTEST = SETTLE + NWIN + 4;
+    if (SHORTEST < 8) begin : too_short
+        $error("cal_sar: SETTLE + NWIN + 4 must be at least 8");
+    end
 
-    state_t            state;
-    logic [CW-1:0]     cnt;        // settling cycles left
-    logic              cmp_s;      // synchronised comparator output
-    logic [2:0]        step;       // 0..6: searches, 7: p7 test
-    logic              xchg;       // second (exchanged) pass of step 0
-    logic [1:0]        bitn;       // SAR bit under trial
-    logic [3:0]        sar;        // SAR register, trial bit set
-    logic [3:0]        cd0;        // step 0, direct result
-    logic signed [5:0] o2;         // 2 o = c_d - c_x, half-LSB units
-    logic [3:0]        l7;         // line 7's searched code, held through the p7 test
-    logic              railed;     // a search ended at 0 or 15
-    logic              hi_ok;      // p7 read narrower at code+3
+    // Search state, changed only at a decision edge
+    typedef struct packed {
+        logic [2:0]        step;     // 0-6 searches, 7 the p7 test
+        logic              xchg;     // exchanged pass of step 0
+        logic [1:0]        bitn;     // bit under trial
+        logic [3:0]        sar;      // code under trial
+        logic [3:0]        cd0;      // step 0 direct result
+        logic signed [5:0] o2;       // twice the offset, half LSB
+        logic [3:0]        l7;       // line 7 searched code
+        logic              railed;
+        logic              hi_ok;    // p7 narrower at code + 3
+        logic [31:0]       trim;
+        logic [7:0]        sel;
+        logic [7:0]        ref_line;
+        logic              chop;
+        logic              en;
+        logic              done;
+        logic              cal_ok;
+        logic [CW-1:0]     left;     // length of the next decision
+    } search_t;
 
-    // ---- clock gate: latch the enable while clk is low, AND with clk ----
-    logic gclk;
-    cg u_cg (.clk(clk), .en(~done), .gclk(gclk));
+    search_t state;
+    search_t cand [2];               // next state for CMP = 0 and CMP = 1
+    search_t chosen;
+    logic [31:0] cand_trim [2];      // trim of each candidate
+    logic [31:0] chosen_trim;
 
-    // ---- reset: asserted asynchronously, released on the second gclk edge ----
+    // Clock gate.
+    // Clock the gate's enable from clk itself, since through the gated tree and the latch it
+    // would reach the gate after the next rising edge at the slow corner. The gate then stops
+    // one edge after DONE.
+    logic gclk, run;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) run <= 1'b1;
+        else        run <= ~state.done;
+    end
+    cg u_cg (.clk(clk), .en(run), .gclk(gclk));
+
+    // Reset synchroniser
     logic [1:0] rst_q;
     logic       rst_ni;
     always_ff @(posedge gclk or negedge rst_n) begin
@@ -96,7 +83,7 @@ module cal_sar #(
     end
     assign rst_ni = rst_q[1];
 
-    // ---- step tables ----
+    // Step tables
     function automatic logic [2:0] line_of(input logic [2:0] s);
         case (s)
             3'd0: line_of = 3'd3;  3'd1: line_of = 3'd6;  3'd2: line_of = 3'd1;
@@ -113,7 +100,7 @@ module cal_sar #(
         endcase
     endfunction
 
-    // CHOP of steps 1-6 (0-based): exchanged on lines 1, 5, 7 when ALT_CHOP
+    // Exchanged on lines 1, 5 and 7
     function automatic logic chop_of(input logic [2:0] s);
         chop_of = ALT_CHOP && (s == 3'd2 || s == 3'd4 || s == 3'd6);
     endfunction
@@ -122,161 +109,319 @@ module cal_sar #(
         fwd_of = (s <= 3'd3) || (s == 3'd7);
     endfunction
 
-    // code = clamp(floor((h + 1) / 2), 0, 15) for h = 2 x value: round half up, then clamp
-    function automatic logic [3:0] code_of_half(input logic signed [7:0] h);
-        logic signed [7:0] r;
-        r = (h + 8'sd1) >>> 1;
-        if (r < 0)        code_of_half = 4'd0;
-        else if (r > 15)  code_of_half = 4'd15;
-        else              code_of_half = r[3:0];
+    function automatic logic [7:0] one_hot(input logic [2:0] k);
+        one_hot = 8'b1 << k;
     endfunction
 
-    function automatic logic [31:0] put(input logic [31:0] t, input logic [2:0] m,
-                                        input logic [3:0] c);
-        put = t;
-        put[{m, 2'b00} +: 4] = c;
+    // Line k + 4 for line k
+    function automatic logic [7:0] opposite(input logic [7:0] s);
+        opposite = {s[3:0], s[7:4]};
     endfunction
 
-    // ---- decision datapath (used in S_DEC) ----
-    logic              wider;       // p_SEL read wider than the mean
-    logic              keep;        // keep the trial bit
-    logic [3:0]        res;         // SAR register after this decision
-    logic [3:0]        trial_bit;
-    logic              fwd;
-    logic signed [7:0] c2;          // 2 x res
-    logic signed [7:0] o2x;         // o2 sign-extended
-    logic [3:0]        final_code;  // code loaded for the line of a finished search
-    logic [3:0]        test_hi;     // line 7 at code+3, from the code just found
-    logic [3:0]        test_lo;     // line 7 at code-3, from the held code
+    // Candidate pipeline, free running on a state that holds for the whole decision.
+    // Stage k is valid k edges after the decision edge, so the last is ready before the
+    // next decision edge and that edge only selects between two registered candidates.
+    // A search ending at c brackets the balance in (c, c + 1), so a new code is
+    // round(c + 1/2 -+ o), that is c + floor((1 + up -+ 2 o) / 2) with up the tie direction.
+    // Ties go up after a direct search and down after an exchanged one, so that along each
+    // chain of lines the tie errors alternate instead of adding up.
+    localparam int NSRC = 7;
+    localparam int KEEP = 0, TRY = 1, CENTRE = 2, FIN = 3, HIGH = 4, LOW = 5, SEARCHED = 6;
 
-    always_comb begin
-        fwd        = fwd_of(step);
-        wider      = cmp_s ^ chop;
-        keep       = fwd ? wider : ~wider;
-        trial_bit  = 4'b0001 << bitn;
-        res        = keep ? sar : (sar & ~trial_bit);
-        c2         = $signed({4'b0000, res}) <<< 1;
-        o2x        = {{2{o2[5]}}, o2};
-        if (step == 3'd0)
-            final_code = code_of_half($signed({4'b0000, cd0}) + $signed({4'b0000, res}));
-        else if (fwd ^ chop)            // fwd direct or back exchanged: c - o
-            final_code = code_of_half(c2 - o2x);
-        else
-            final_code = code_of_half(c2 + o2x);
-        // p7 test codes, with the window shifted by +o (fwd sense of p7)
-        test_hi = code_of_half(($signed({4'b0000, final_code}) <<< 1) + 8'sd6 + o2x);
-        test_lo = code_of_half(($signed({4'b0000, l7}) <<< 1) - 8'sd6 + o2x);
+    logic [3:0] trial;
+    assign trial = 4'b0001 << state.bitn;
+
+    function automatic logic [3:0] clamp(input logic signed [6:0] v);
+        if (v < 0)        clamp = 4'd0;
+        else if (v > 15)  clamp = 4'd15;
+        else              clamp = v[3:0];
+    endfunction
+
+    // Decoded step
+    typedef struct packed {
+        logic       test_first;   // p7 test at code + 3
+        logic       test_last;    // p7 test at code - 3
+        logic       trying;       // a search with bits left
+        logic       end_direct;   // step 0 direct pass ends
+        logic       end_last;     // step 6 ends
+        logic       end_step;     // another search ends
+        logic       first_step;
+        logic [7:0] line;         // line of this step
+        logic [7:0] next_line;
+        logic [7:0] next_pulse;
+        logic       next_chop;
+        logic [2:0] next_step;
+        logic [1:0] shift_pick;   // offset sum this step rounds with
+    } decode_t;
+
+    function automatic decode_t decode_of(input search_t s);
+        logic ending, direct_pass;
+        ending      = (s.step != 3'd7) && (s.bitn == 2'd0);
+        direct_pass = (s.step == 3'd0) && !s.xchg;
+        decode_of.test_first = (s.step == 3'd7) && (s.bitn == 2'd1);
+        decode_of.test_last  = (s.step == 3'd7) && (s.bitn != 2'd1);
+        decode_of.trying     = (s.step != 3'd7) && (s.bitn != 2'd0);
+        decode_of.end_direct = ending && direct_pass;
+        decode_of.end_last   = ending && (s.step == 3'd6);
+        decode_of.end_step   = ending && !direct_pass && (s.step != 3'd6);
+        decode_of.first_step = (s.step == 3'd0);
+        decode_of.line       = one_hot(line_of(s.step));
+        decode_of.next_line  = one_hot(line_of(s.step + 1'b1));
+        decode_of.next_pulse = one_hot(pulse_of(s.step + 1'b1));
+        decode_of.next_chop  = chop_of(s.step + 1'b1);
+        decode_of.next_step  = s.step + 1'b1;
+        decode_of.shift_pick = {fwd_of(s.step) ^ s.chop, ~s.chop};
+    endfunction
+
+    // Source of each line's next code
+    function automatic logic [NSRC-1:0] plan_of(input decode_t d, input int m);
+        logic this_line, next_line;
+        this_line         = |(d.line & (8'b1 << m));
+        next_line         = |(d.next_line & (8'b1 << m));
+        plan_of           = '0;
+        plan_of[TRY]      = d.trying & this_line;
+        plan_of[CENTRE]   = (d.end_direct & (m == 3)) | (d.end_step & next_line);
+        plan_of[FIN]      = d.end_step & this_line;
+        plan_of[HIGH]     = d.end_last & (m == 7);
+        plan_of[LOW]      = d.test_first & (m == 7);
+        plan_of[SEARCHED] = d.test_last & (m == 7);
+        plan_of[KEEP]     = ~|plan_of;
+    endfunction
+
+    // Next state apart from the comparator's answer
+    function automatic search_t control_of(input search_t s, input decode_t d);
+        control_of      = s;
+        control_of.left = LEFT_CODE;
+        if (d.test_first) control_of.bitn = 2'd0;
+        if (d.test_last) begin
+            control_of.done     = 1'b1;
+            control_of.en       = 1'b0;
+            control_of.sel      = 8'd0;
+            control_of.ref_line = 8'd0;
+            control_of.chop     = 1'b0;
+            control_of.left     = '0;
+        end
+        if (d.trying) control_of.bitn = s.bitn - 1'b1;
+        if (d.end_direct | d.end_last | d.end_step) begin
+            control_of.sar  = MID;
+            control_of.bitn = 2'd3;
+        end
+        if (d.end_direct) begin
+            control_of.xchg     = 1'b1;
+            control_of.chop     = 1'b1;
+            control_of.ref_line = opposite(s.sel);
+        end
+        if (d.end_last) begin
+            control_of.step     = 3'd7;
+            control_of.sel      = one_hot(pulse_of(3'd7));
+            control_of.ref_line = one_hot(pulse_of(3'd7));
+            control_of.chop     = 1'b0;
+            control_of.bitn     = 2'd1;
+            control_of.left     = LEFT_SEL;
+        end
+        if (d.end_step) begin
+            control_of.step     = d.next_step;
+            control_of.chop     = d.next_chop;
+            control_of.sel      = d.next_pulse;
+            control_of.ref_line = d.next_chop ? opposite(d.next_pulse) : d.next_pulse;
+            control_of.left     = LEFT_SEL;
+        end
+    endfunction
+
+    decode_t           dec_q;
+    search_t           control_q;
+    logic [NSRC-1:0]   plan_q [8];     // source of each line's next code, one-hot
+    logic [3:0]        res_q [2];      // search result
+    logic [3:0]        try_q [2];      // next trial code
+    logic              rail_q [2];
+    logic [2:0]        pair_low_q [2]; // cd0 + c + 1, low bits
+    logic [3:0]        diff_low_q [2]; // cd0 - c, low bits
+    logic [3:0]        first_q [2];    // step 0 code
+    logic signed [5:0] o2_q [2];       // offset of step 0
+    logic signed [6:0] inc_q [4];      // o2 + 1, o2 + 2, 1 - o2, 2 - o2
+    logic signed [5:0] shift_q;        // this step's floor((1 + up -+ 2 o) / 2)
+    logic signed [5:0] half_q;         // floor((2 o + 1) / 2)
+    logic signed [5:0] high_shift_q;   // 3 + floor((2 o + 1) / 2)
+    logic signed [5:0] low_shift_q;    // floor((2 o + 1) / 2) - 3
+    logic signed [6:0] sum_q [2];
+    logic [3:0]        fin_q [2];      // new code
+    logic signed [6:0] low_sum_q;
+    logic [3:0]        lo_q;           // line 7 at code - 3
+    logic signed [6:0] high_sum_q [2];
+    logic [3:0]        hi_q [2];       // line 7 at code + 3
+
+    always_ff @(posedge gclk) begin
+        // Stage 1: decode, keep or drop the trial bit, offset sums
+        dec_q <= decode_of(state);
+        for (int b = 0; b < 2; b++) begin
+            res_q[b] <= ((b[0] ^ state.chop) == fwd_of(state.step)) ? state.sar : (state.sar & ~trial);
+            try_q[b] <= (((b[0] ^ state.chop) == fwd_of(state.step)) ? state.sar : (state.sar & ~trial))
+                        | (trial >> 1);
+        end
+        inc_q[0] <= {state.o2[5], state.o2} + 7'sd1;
+        inc_q[1] <= {state.o2[5], state.o2} + 7'sd2;
+        inc_q[2] <= 7'sd1 - {state.o2[5], state.o2};
+        inc_q[3] <= 7'sd2 - {state.o2[5], state.o2};
+
+        // Stage 2: plan, control, low halves of the step 0 sums, halve
+        for (int m = 0; m < 8; m++) plan_q[m] <= plan_of(dec_q, m);
+        control_q <= control_of(state, dec_q);
+        for (int b = 0; b < 2; b++) begin
+            pair_low_q[b] <= {1'b0, state.cd0[1:0]} + {1'b0, res_q[b][1:0]} + 3'd1;
+            diff_low_q[b] <= {1'b0, state.cd0[2:0]} - {1'b0, res_q[b][2:0]};
+            rail_q[b]     <= (res_q[b] == 4'd0) || (res_q[b] == 4'd15);
+        end
+        shift_q <= 6'(inc_q[dec_q.shift_pick] >>> 1);
+        half_q  <= 6'(inc_q[0] >>> 1);
+
+        // Stage 3: high halves, shift by the offset
+        for (int b = 0; b < 2; b++) begin
+            first_q[b] <= {({1'b0, state.cd0[3:2]} + {1'b0, res_q[b][3:2]} + {2'b00, pair_low_q[b][2]}),
+                           pair_low_q[b][1]};
+            o2_q[b]    <= $signed({2'b00, state.cd0[3], 3'b000})
+                          - $signed({2'b00, res_q[b][3], 3'b000})
+                          + $signed({{2{diff_low_q[b][3]}}, diff_low_q[b]});
+            sum_q[b]   <= $signed({3'b000, res_q[b]}) + {shift_q[5], shift_q};
+        end
+        high_shift_q <= half_q + 6'sd3;
+        low_shift_q  <= half_q - 6'sd3;
+
+        // Stage 4: round and clamp
+        for (int b = 0; b < 2; b++)
+            fin_q[b] <= dec_q.first_step ? first_q[b] : clamp(sum_q[b]);
+        low_sum_q <= $signed({3'b000, state.l7}) + {low_shift_q[5], low_shift_q};
+
+        // Stage 5 and 6: p7 test codes, shifted by the offset
+        for (int b = 0; b < 2; b++) begin
+            high_sum_q[b] <= $signed({3'b000, fin_q[b]}) + {high_shift_q[5], high_shift_q};
+            hi_q[b]       <= clamp(high_sum_q[b]);
+        end
+        lo_q <= clamp(low_sum_q);
     end
 
-    // ---- sequencer ----
-    always_ff @(posedge gclk or negedge rst_ni) begin
-        if (!rst_ni) begin
-            state  <= S_INIT;
-            cnt    <= '0;
-            cmp_s  <= 1'b0;
-            step   <= 3'd0;
-            xchg   <= 1'b0;
-            bitn   <= 2'd3;
-            sar    <= MID;
-            cd0    <= 4'd0;
-            o2     <= 6'sd0;
-            l7     <= MID;
-            railed <= 1'b0;
-            hi_ok  <= 1'b0;
-            sel    <= 3'd0;
-            chop   <= 1'b0;
-            strb   <= 1'b0;
-            en     <= 1'b1;
-            trim   <= TRIM_MID;
-            done   <= 1'b0;
-            cal_ok <= 1'b0;
-        end else begin
-            case (state)
-                S_INIT: begin                           // first edge after release
-                    sel   <= pulse_of(3'd0);
-                    cnt   <= CW'(INIT_SETTLE - 2);
-                    state <= S_WAIT;
-                end
-                S_WAIT: begin
-                    if (cnt == '0) begin
-                        strb  <= 1'b1;                  // edge 0
-                        state <= S_REQ;
-                    end else begin
-                        cnt <= cnt - 1'b1;
-                    end
-                end
-                S_REQ: begin                            // edge 1
-                    strb  <= 1'b0;
-                    state <= S_SYNC;
-                end
-                S_SYNC: begin                           // edge 2
-                    cmp_s <= cmp;
-                    state <= S_DEC;
-                end
-                S_DEC: begin                            // edge 3
-                    state <= S_WAIT;
-                    cnt   <= CW'(SETTLE - 1);
-                    if (step == 3'd7) begin
-                        // p7 test: first at code+3 (expect narrower), then code-3 (wider)
-                        if (bitn == 2'd1) begin
-                            hi_ok <= ~wider;
-                            bitn  <= 2'd0;
-                            trim  <= put(trim, 3'd7, test_lo);
-                        end else begin
-                            cal_ok <= hi_ok & wider & ~railed;
-                            trim   <= put(trim, 3'd7, l7);
-                            done   <= 1'b1;
-                            en     <= 1'b0;
-                            state  <= S_DONE;
-                        end
-                    end else if (bitn != 2'd0) begin
-                        // next trial bit of the same search
-                        sar  <= res | (trial_bit >> 1);
-                        bitn <= bitn - 1'b1;
-                        trim <= put(trim, line_of(step), res | (trial_bit >> 1));
-                    end else begin
-                        // search finished with result res
-                        if (res == 4'd0 || res == 4'd15) railed <= 1'b1;
-                        sar  <= MID;
-                        bitn <= 2'd3;
-                        if (step == 3'd0 && !xchg) begin
-                            cd0  <= res;                // direct pass done: exchange
-                            xchg <= 1'b1;
-                            chop <= 1'b1;
-                            trim <= put(trim, 3'd3, MID);
-                        end else if (step == 3'd6) begin
-                            // last search: line 7 final; start the p7 test at code+3
-                            l7   <= final_code;
-                            step <= 3'd7;
-                            sel  <= pulse_of(3'd7);
-                            chop <= 1'b0;
-                            bitn <= 2'd1;
-                            trim <= put(trim, 3'd7, test_hi);
-                        end else begin
-                            if (step == 3'd0)
-                                o2 <= $signed({2'b00, cd0}) - $signed({2'b00, res});
-                            chop <= chop_of(step + 1'b1);
-                            step <= step + 1'b1;
-                            sel  <= pulse_of(step + 1'b1);
-                            trim <= put(put(trim, line_of(step), final_code),
-                                        line_of(step + 1'b1), MID);
-                        end
-                    end
-                end
-                default: ;                              // S_DONE: clock gated off
-            endcase
+    // Line codes from the plan
+    function automatic logic [3:0] code_of(input logic [NSRC-1:0] plan, input logic [3:0] keep,
+                                           input logic [3:0] try_code, input logic [3:0] fin,
+                                           input logic [3:0] hi, input logic [3:0] lo,
+                                           input logic [3:0] l7);
+        code_of = ({4{plan[KEEP]}} & keep) | ({4{plan[TRY]}} & try_code) |
+                  ({4{plan[CENTRE]}} & MID) | ({4{plan[FIN]}} & fin) | ({4{plan[HIGH]}} & hi) |
+                  ({4{plan[LOW]}} & lo) | ({4{plan[SEARCHED]}} & l7);
+    endfunction
+
+    logic [1:0][31:0] trim_next;
+    for (genvar b = 0; b < 2; b++) begin : answer
+        for (genvar m = 0; m < 8; m++) begin : line
+            assign trim_next[b][4*m +: 4] = code_of(plan_q[m], state.trim[4*m +: 4], try_q[b],
+                                                    fin_q[b], hi_q[b], lo_q, state.l7);
         end
     end
 
+    // Stage 7: whole next state for each comparator answer
+    function automatic search_t candidate_of(input search_t c, input decode_t d, input search_t s,
+                                             input logic answer, input logic [3:0] res,
+                                             input logic [3:0] try_code, input logic rail,
+                                             input logic signed [5:0] o2_new,
+                                             input logic [3:0] fin);
+        logic wider;
+        wider        = answer ^ s.chop;
+        candidate_of = c;
+        if (d.trying)                 candidate_of.sar = try_code;
+        if (d.end_direct)             candidate_of.cd0 = res;
+        if (d.end_step & d.first_step) candidate_of.o2 = o2_new;
+        if (d.end_last)               candidate_of.l7  = fin;
+        candidate_of.railed = c.railed | ((d.end_direct | d.end_last | d.end_step) & rail);
+        if (d.test_first) candidate_of.hi_ok  = ~wider;
+        if (d.test_last)  candidate_of.cal_ok = s.hi_ok & wider & ~s.railed;
+    endfunction
+
+    always_ff @(posedge gclk) begin
+        for (int b = 0; b < 2; b++) begin
+            cand[b]      <= candidate_of(control_q, dec_q, state, b[0], res_q[b], try_q[b],
+                                         rail_q[b], o2_q[b], fin_q[b]);
+            cand_trim[b] <= trim_next[b];
+        end
+    end
+
+    // Decision sequencer
+    logic          started;   // first decision begun
+    logic [CW-1:0] left;      // cycles to the decision edge
+    logic          decide;    // this edge is a decision edge
+    logic          cmp_s;     // synchronised comparator
+    logic          request;   // STRB one edge ahead
+
+    assign chosen      = cmp_s ? cand[1] : cand[0];
+    assign chosen_trim = cmp_s ? cand_trim[1] : cand_trim[0];
+
+    // Search state
+    always_ff @(posedge gclk or negedge rst_ni) begin
+        if (!rst_ni) begin
+            state          <= '0;
+            state.bitn     <= 2'd3;
+            state.sar      <= MID;
+            state.l7       <= MID;
+            state.trim     <= {8{MID}};
+            state.en       <= 1'b1;
+        end else if (decide) begin
+            // Take the registered candidate of the sampled answer
+            state      <= chosen;
+            state.trim <= chosen_trim;
+        end else if (!started) begin
+            // Select p3 for the first decision
+            state.sel      <= one_hot(pulse_of(3'd0));
+            state.ref_line <= one_hot(pulse_of(3'd0));
+        end
+    end
+
+    // Decision timing.
+    // The last decision loads no length, so the one gated-clock edge after DONE requests nothing.
+    always_ff @(posedge gclk or negedge rst_ni) begin
+        if (!rst_ni) begin
+            started <= 1'b0;
+            left    <= '0;
+            decide  <= 1'b0;
+            cmp_s   <= 1'b0;
+            request <= 1'b0;
+        end else begin
+            started <= 1'b1;
+            decide  <= (left == CW'(1));
+            if (!started)    left <= LEFT_INIT;
+            else if (decide) left <= chosen.left;
+            else             left <= left - 1'b1;
+            if (left == CW'(REQUEST + 1)) request <= 1'b1;
+            if (left == CW'(1)) begin
+                cmp_s   <= cmp;
+                request <= 1'b0;
+            end
+        end
+    end
+
+    // Launch STRB from clk itself, a clock tree earlier than the gated registers, since its
+    // delay adds to the window's end and so to the comparator's read.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) strb <= 1'b0;
+        else        strb <= request;
+    end
+
+    assign trim     = state.trim;
+    assign sel      = state.sel;
+    assign ref_line = state.ref_line;
+    assign chop     = state.chop;
+    assign en       = state.en;
+    assign done     = state.done;
+    assign cal_ok   = state.cal_ok;
+
 endmodule
 
-// Clock gate: the enable passes a latch while clk is low, so the gated clock has no glitch.
+// Clock gate
 module cg (
     input  logic clk,
     input  logic en,
     output logic gclk
 );
     logic en_l;
+
+    // Latch the enable while clk is low, so the gated clock cannot glitch
     always_latch begin
         if (!clk) en_l = en;
     end
