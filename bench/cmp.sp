@@ -9,13 +9,13 @@
 *  hyst_mv     difference of the two trip points (memory from one decision to the next).
 *  resolve_ps  STB rise (50 %) to CMP settled (90 % or 10 % of vdd) for an input of 0.5 LSB
 *              about the measured offset, worst of the two directions. An LSB at the
-*              comparator is the detector's output per LSB at the window's end, 0.65 mV at
+*              comparator is the detector's output per LSB at the window's end, 0.39 mV at
 *              ss_cold (bench ddet), the smallest of its corners.
 *  dec_up, dec_dn  1 when CMP went to 1 for +0.5 LSB and to 0 for -0.5 LSB.
 * Stimulus: X and Y from sources through 200 ohm and a 0.8 pF cap_mim_m3_1 each (the
 * detector's integrating capacitors, which absorb the kickback; the low source resistance
 * clears it before the next strobe, as the detector's reset does); STB from a kit buf_2 as in ddet,
-* 5.3 ns wide every two periods (the detector holds STB until the next request), 40 ps
+* 5.3 ns wide every two periods (the detector holds STB past the next request), 40 ps
 * edges into the buffer; CMP loaded by the
 * kit buf_1 that takes it to the logic.
 
@@ -72,7 +72,7 @@ let hyst_mv = 1000*(dup - ddn)
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
 let ioff = (dup + ddn)/2
-let lsbv = 0.65e-3
+let lsbv = 0.39e-3
 * decisions: reset CMP with a large negative input, then +0.5 LSB, then -0.5 LSB about the offset
 let dpos = ioff + lsbv/2
 let dneg = ioff - lsbv/2

@@ -18,12 +18,13 @@ VSS VSS 0 0
 
 *** pulse lines: 12.5 % pulses through 100 ohm, line k one slot after line k-1
 * widths are at 50 %; line 0 carries dw0 (the resolution runs), line 3 widens by dstep
-* from the pulse after the direct decision of pair 8 starts (an 8-LSB code step)
+* one period after the direct decision of pair 8 starts, SETTLE periods ahead of its
+* request (an 8-LSB code step)
 VP0 PB0 0 PULSE(0 {vdd} {t0+0*tslot} {tedge} {tedge} {wd-tedge+dw0} {tp})
 VP1 PB1 0 PULSE(0 {vdd} {t0+1*tslot} {tedge} {tedge} {wd-tedge} {tp})
 VP2 PB2 0 PULSE(0 {vdd} {t0+2*tslot} {tedge} {tedge} {wd-tedge} {tp})
 VP3 PN3 0 PULSE(0 {vdd} {t0+3*tslot} {tedge} {tedge} {wd-tedge} {tp})
-VW3 PW3 0 PULSE(0 {vdd} {ts+146*tp+3*tslot} {tedge} {tedge} {wd-tedge+dstep} {tp})
+VW3 PW3 0 PULSE(0 {vdd} {ts+153*tp+3*tslot} {tedge} {tedge} {wd-tedge+dstep} {tp})
 BP3 PB3 0 V=max(v(PN3),v(PW3))
 VP4 PB4 0 PULSE(0 {vdd} {t0+4*tslot} {tedge} {tedge} {wd-tedge} {tp})
 VP5 PB5 0 PULSE(0 {vdd} {t0+5*tslot} {tedge} {tedge} {wd-tedge} {tp})
@@ -48,29 +49,29 @@ XCI2 IFIN IFIP sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
 XCQ1 IFQP IFQN sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
 XCQ2 IFQN IFQP sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
 
-*** logic: decisions in pairs of 18 LO periods from ts, a direct one (SETTLE 4) then an
-* exchanged one (SETTLE 2); each output moves dl after a CLK (P0) edge, through a kit buf_1
+*** logic: decisions in pairs of 19 LO periods from ts, a direct one (SETTLE 4, a new SEL)
+* then an exchanged one (SETTLE 3); each output moves dl after a CLK (P0) edge, through a kit buf_1
 * pairs 0-7: SEL = 0..7, equal widths; pairs 8, 9: SEL = 3 with the step on line 3
-VSEL0 SS0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+18*tp+dl} {vdd} {ts+18*tp+dl+40p} 0)
-VSEL1 SS1 0 PWL(0 0 {ts+18*tp+dl} 0 {ts+18*tp+dl+40p} {vdd} {ts+36*tp+dl} {vdd} {ts+36*tp+dl+40p} 0)
-VSEL2 SS2 0 PWL(0 0 {ts+36*tp+dl} 0 {ts+36*tp+dl+40p} {vdd} {ts+54*tp+dl} {vdd} {ts+54*tp+dl+40p} 0)
-VSEL3 SS3 0 PWL(0 0 {ts+54*tp+dl} 0 {ts+54*tp+dl+40p} {vdd} {ts+72*tp+dl} {vdd} {ts+72*tp+dl+40p} 0 {ts+144*tp+dl} 0 {ts+144*tp+dl+40p} {vdd} {ts+180*tp+dl} {vdd} {ts+180*tp+dl+40p} 0)
-VSEL4 SS4 0 PWL(0 0 {ts+72*tp+dl} 0 {ts+72*tp+dl+40p} {vdd} {ts+90*tp+dl} {vdd} {ts+90*tp+dl+40p} 0)
-VSEL5 SS5 0 PWL(0 0 {ts+90*tp+dl} 0 {ts+90*tp+dl+40p} {vdd} {ts+108*tp+dl} {vdd} {ts+108*tp+dl+40p} 0)
-VSEL6 SS6 0 PWL(0 0 {ts+108*tp+dl} 0 {ts+108*tp+dl+40p} {vdd} {ts+126*tp+dl} {vdd} {ts+126*tp+dl+40p} 0)
-VSEL7 SS7 0 PWL(0 0 {ts+126*tp+dl} 0 {ts+126*tp+dl+40p} {vdd} {ts+144*tp+dl} {vdd} {ts+144*tp+dl+40p} 0)
-VREF0 SR0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+10*tp+dl} {vdd} {ts+10*tp+dl+40p} 0 {ts+82*tp+dl} 0 {ts+82*tp+dl+40p} {vdd} {ts+90*tp+dl} {vdd} {ts+90*tp+dl+40p} 0)
-VREF1 SR1 0 PWL(0 0 {ts+18*tp+dl} 0 {ts+18*tp+dl+40p} {vdd} {ts+28*tp+dl} {vdd} {ts+28*tp+dl+40p} 0 {ts+100*tp+dl} 0 {ts+100*tp+dl+40p} {vdd} {ts+108*tp+dl} {vdd} {ts+108*tp+dl+40p} 0)
-VREF2 SR2 0 PWL(0 0 {ts+36*tp+dl} 0 {ts+36*tp+dl+40p} {vdd} {ts+46*tp+dl} {vdd} {ts+46*tp+dl+40p} 0 {ts+118*tp+dl} 0 {ts+118*tp+dl+40p} {vdd} {ts+126*tp+dl} {vdd} {ts+126*tp+dl+40p} 0)
-VREF3 SR3 0 PWL(0 0 {ts+54*tp+dl} 0 {ts+54*tp+dl+40p} {vdd} {ts+64*tp+dl} {vdd} {ts+64*tp+dl+40p} 0 {ts+136*tp+dl} 0 {ts+136*tp+dl+40p} {vdd} {ts+154*tp+dl} {vdd} {ts+154*tp+dl+40p} 0 {ts+162*tp+dl} 0 {ts+162*tp+dl+40p} {vdd} {ts+172*tp+dl} {vdd} {ts+172*tp+dl+40p} 0)
-VREF4 SR4 0 PWL(0 0 {ts+10*tp+dl} 0 {ts+10*tp+dl+40p} {vdd} {ts+18*tp+dl} {vdd} {ts+18*tp+dl+40p} 0 {ts+72*tp+dl} 0 {ts+72*tp+dl+40p} {vdd} {ts+82*tp+dl} {vdd} {ts+82*tp+dl+40p} 0)
-VREF5 SR5 0 PWL(0 0 {ts+28*tp+dl} 0 {ts+28*tp+dl+40p} {vdd} {ts+36*tp+dl} {vdd} {ts+36*tp+dl+40p} 0 {ts+90*tp+dl} 0 {ts+90*tp+dl+40p} {vdd} {ts+100*tp+dl} {vdd} {ts+100*tp+dl+40p} 0)
-VREF6 SR6 0 PWL(0 0 {ts+46*tp+dl} 0 {ts+46*tp+dl+40p} {vdd} {ts+54*tp+dl} {vdd} {ts+54*tp+dl+40p} 0 {ts+108*tp+dl} 0 {ts+108*tp+dl+40p} {vdd} {ts+118*tp+dl} {vdd} {ts+118*tp+dl+40p} 0)
-VREF7 SR7 0 PWL(0 0 {ts+64*tp+dl} 0 {ts+64*tp+dl+40p} {vdd} {ts+72*tp+dl} {vdd} {ts+72*tp+dl+40p} 0 {ts+126*tp+dl} 0 {ts+126*tp+dl+40p} {vdd} {ts+136*tp+dl} {vdd} {ts+136*tp+dl+40p} 0 {ts+154*tp+dl} 0 {ts+154*tp+dl+40p} {vdd} {ts+162*tp+dl} {vdd} {ts+162*tp+dl+40p} 0 {ts+172*tp+dl} 0 {ts+172*tp+dl+40p} {vdd} {ts+180*tp+dl} {vdd} {ts+180*tp+dl+40p} 0)
-VCH SCH 0 PULSE(0 {vdd} {ts+10*tp+dl} 40p 40p {8*tp-40p} {18*tp})
-* STRB: low for 4 periods from each direct E0 and 2 from each exchanged E0, low before ts
-VSA SSA 0 PULSE({vdd} 0 {ts+dl} 40p 40p {4*tp-40p} {18*tp})
-VSB SSB 0 PULSE({vdd} 0 {ts+10*tp+dl} 40p 40p {2*tp-40p} {18*tp})
+VSEL0 SS0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+19*tp+dl} {vdd} {ts+19*tp+dl+40p} 0)
+VSEL1 SS1 0 PWL(0 0 {ts+19*tp+dl} 0 {ts+19*tp+dl+40p} {vdd} {ts+38*tp+dl} {vdd} {ts+38*tp+dl+40p} 0)
+VSEL2 SS2 0 PWL(0 0 {ts+38*tp+dl} 0 {ts+38*tp+dl+40p} {vdd} {ts+57*tp+dl} {vdd} {ts+57*tp+dl+40p} 0)
+VSEL3 SS3 0 PWL(0 0 {ts+57*tp+dl} 0 {ts+57*tp+dl+40p} {vdd} {ts+76*tp+dl} {vdd} {ts+76*tp+dl+40p} 0 {ts+152*tp+dl} 0 {ts+152*tp+dl+40p} {vdd} {ts+190*tp+dl} {vdd} {ts+190*tp+dl+40p} 0)
+VSEL4 SS4 0 PWL(0 0 {ts+76*tp+dl} 0 {ts+76*tp+dl+40p} {vdd} {ts+95*tp+dl} {vdd} {ts+95*tp+dl+40p} 0)
+VSEL5 SS5 0 PWL(0 0 {ts+95*tp+dl} 0 {ts+95*tp+dl+40p} {vdd} {ts+114*tp+dl} {vdd} {ts+114*tp+dl+40p} 0)
+VSEL6 SS6 0 PWL(0 0 {ts+114*tp+dl} 0 {ts+114*tp+dl+40p} {vdd} {ts+133*tp+dl} {vdd} {ts+133*tp+dl+40p} 0)
+VSEL7 SS7 0 PWL(0 0 {ts+133*tp+dl} 0 {ts+133*tp+dl+40p} {vdd} {ts+152*tp+dl} {vdd} {ts+152*tp+dl+40p} 0)
+VREF0 SR0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+10*tp+dl} {vdd} {ts+10*tp+dl+40p} 0 {ts+86*tp+dl} 0 {ts+86*tp+dl+40p} {vdd} {ts+95*tp+dl} {vdd} {ts+95*tp+dl+40p} 0)
+VREF1 SR1 0 PWL(0 0 {ts+19*tp+dl} 0 {ts+19*tp+dl+40p} {vdd} {ts+29*tp+dl} {vdd} {ts+29*tp+dl+40p} 0 {ts+105*tp+dl} 0 {ts+105*tp+dl+40p} {vdd} {ts+114*tp+dl} {vdd} {ts+114*tp+dl+40p} 0)
+VREF2 SR2 0 PWL(0 0 {ts+38*tp+dl} 0 {ts+38*tp+dl+40p} {vdd} {ts+48*tp+dl} {vdd} {ts+48*tp+dl+40p} 0 {ts+124*tp+dl} 0 {ts+124*tp+dl+40p} {vdd} {ts+133*tp+dl} {vdd} {ts+133*tp+dl+40p} 0)
+VREF3 SR3 0 PWL(0 0 {ts+57*tp+dl} 0 {ts+57*tp+dl+40p} {vdd} {ts+67*tp+dl} {vdd} {ts+67*tp+dl+40p} 0 {ts+143*tp+dl} 0 {ts+143*tp+dl+40p} {vdd} {ts+162*tp+dl} {vdd} {ts+162*tp+dl+40p} 0 {ts+171*tp+dl} 0 {ts+171*tp+dl+40p} {vdd} {ts+181*tp+dl} {vdd} {ts+181*tp+dl+40p} 0)
+VREF4 SR4 0 PWL(0 0 {ts+10*tp+dl} 0 {ts+10*tp+dl+40p} {vdd} {ts+19*tp+dl} {vdd} {ts+19*tp+dl+40p} 0 {ts+76*tp+dl} 0 {ts+76*tp+dl+40p} {vdd} {ts+86*tp+dl} {vdd} {ts+86*tp+dl+40p} 0)
+VREF5 SR5 0 PWL(0 0 {ts+29*tp+dl} 0 {ts+29*tp+dl+40p} {vdd} {ts+38*tp+dl} {vdd} {ts+38*tp+dl+40p} 0 {ts+95*tp+dl} 0 {ts+95*tp+dl+40p} {vdd} {ts+105*tp+dl} {vdd} {ts+105*tp+dl+40p} 0)
+VREF6 SR6 0 PWL(0 0 {ts+48*tp+dl} 0 {ts+48*tp+dl+40p} {vdd} {ts+57*tp+dl} {vdd} {ts+57*tp+dl+40p} 0 {ts+114*tp+dl} 0 {ts+114*tp+dl+40p} {vdd} {ts+124*tp+dl} {vdd} {ts+124*tp+dl+40p} 0)
+VREF7 SR7 0 PWL(0 0 {ts+67*tp+dl} 0 {ts+67*tp+dl+40p} {vdd} {ts+76*tp+dl} {vdd} {ts+76*tp+dl+40p} 0 {ts+133*tp+dl} 0 {ts+133*tp+dl+40p} {vdd} {ts+143*tp+dl} {vdd} {ts+143*tp+dl+40p} 0 {ts+162*tp+dl} 0 {ts+162*tp+dl+40p} {vdd} {ts+171*tp+dl} {vdd} {ts+171*tp+dl+40p} 0 {ts+181*tp+dl} 0 {ts+181*tp+dl+40p} {vdd} {ts+190*tp+dl} {vdd} {ts+190*tp+dl+40p} 0)
+VCH SCH 0 PULSE(0 {vdd} {ts+10*tp+dl} 40p 40p {9*tp-40p} {19*tp})
+* STRB: low for 4 periods from each direct E0 and 3 from each exchanged E0, low before ts
+VSA SSA 0 PULSE({vdd} 0 {ts+dl} 40p 40p {4*tp-40p} {19*tp})
+VSB SSB 0 PULSE({vdd} 0 {ts+10*tp+dl} 40p 40p {3*tp-40p} {19*tp})
 VSC SSC 0 PWL(0 0 {ts+dl} 0 {ts+dl+40p} {vdd})
 BSR SST 0 V=min(min(v(SSA),v(SSB)),v(SSC))
 VEN SEN 0 PWL(0 0 0.5n 0 0.54n {vdd})
@@ -111,7 +112,7 @@ SPRE CMP CPRE PRE 0 swpre
 .model swpre sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 *** probes
-.save v(x) v(y) v(stb) v(cmp) v(strb) v(vdd) v(p0) v(xdut.w) v(xdut.s2) v(xdut.m2)
+.save v(x) v(y) v(stb) v(cmp) v(strb) v(vdd) v(p0) v(xdut.w) v(xdut.rsti) v(xdut.s2) v(xdut.m2)
 
 *** control
 .control
@@ -124,7 +125,7 @@ let dlv = 0.3e-9
 
 * run the 19 decisions of pairs 0-8 and the direct one of pair 9
 echo "ddet: run 1, static error, step and gain (19 decisions)"
-tran 10p 583n
+tran 10p 613n
 let vd = v(vdd)[0]
 let vh = vd/2
 let v9 = 0.9*vd
@@ -137,7 +138,7 @@ let tl0 = -1
 meas tran tl0 when v(p0)=$&vh rise=1
 let toff = tl0 - 1e-9
 
-* per decision: window open (W rises), hold (W falls), strobe, reading at the hold
+* per decision: window open (RSTI falls), hold (W falls), strobe, reading at the hold
 let rd = vector(19)
 let rw = vector(19)
 let nstb = 0
@@ -146,12 +147,13 @@ let pmax = 0
 let opsum = 0
 let opmax = -1
 let opmin = 1
+let cmo = 0
 let i = 0
 while i < 19
   let p = floor(i/2)
   let xch = i - 2*p
-  let e0 = tsv + 18*p*tpv + 10*xch*tpv
-  let e1 = e0 + (8 + 2*(1 - xch))*tpv
+  let e0 = tsv + 19*p*tpv + 10*xch*tpv
+  let e1 = e0 + (10 - xch)*tpv
   if p < 8
     let sel = p
   else
@@ -162,10 +164,10 @@ while i < 19
     let ref = ref - 8
   end
   let th = -1
-  let ew = e0 + (4 - 2*xch)*tpv
+  let ew = e0 + (4 - xch)*tpv
   meas tran th when v(xdut.w)=$&vh fall=1 from=$&ew to=$&e1
   let to = -1
-  meas tran to when v(xdut.w)=$&vh rise=last from=$&e0 to=$&th
+  meas tran to when v(xdut.rsti)=$&vh fall=last from=$&e0 to=$&th
   let tsb = -1
   meas tran tsb when v(stb)=$&vh rise=1 from=$&e0 to=$&e1
   if th > 0 & to > 0 & tsb > 0
@@ -174,6 +176,11 @@ while i < 19
     meas tran xyi find xy at=$&tr
     let rd[i] = xyi
     let rw[i] = to
+    let tcm = to - 20e-12
+    meas tran xcm find v(x) at=$&tcm
+    let tcb = to - tpv
+    meas tran scm avg v(xdut.s2) from=$&tcb to=$&to
+    let cmo = cmo + (xcm - scm)/19
     let wl = abs(th - to - 2*tpv)
     if wl > wmax
       let wmax = wl
@@ -194,7 +201,7 @@ while i < 19
     if op < opmin
       let opmin = op
     end
-    echo "decision $&i sel $&sel ref $&ref chop $&xch: open $&to hold $&th strobe $&tsb x-y $&xyi path $&path open-after-ref $&op"
+    echo "decision $&i sel $&sel ref $&ref chop $&xch: open $&to hold $&th strobe $&tsb x-y $&xyi path $&path open-after-ref $&op x-s2 $&xcm $&scm"
   else
     echo "decision $&i: no window found"
   end
@@ -251,17 +258,17 @@ end
 * settling: one-period means of s2-m2 (the integrator's input) while the integrator is
 * held, in LSB of the step's settled change at the averagers (lsbin)
 * code step: against pair 9 at the same time after its E0 (settled, same loading)
-let ta = tsv + 54*tpv + 2*tpv
+let ta = tsv + 57*tpv + 2*tpv
 let tb = ta + tpv
 meas tran smi avg sm from=$&ta to=$&tb
-let ta = tsv + 162*tpv + 2*tpv
+let ta = tsv + 171*tpv + 2*tpv
 let tb = ta + tpv
 meas tran smf avg sm from=$&ta to=$&tb
 let lsbin = abs(smf - smi)/7
 let tol = 0.25*lsbin
-let tstep = tsv + 146*tpv + 3*tslv + wdv + toff
-let t8 = tsv + 144*tpv
-let t9 = tsv + 162*tpv
+let tstep = tsv + 153*tpv + 3*tslv + wdv + toff
+let t8 = tsv + 152*tpv
+let t9 = tsv + 171*tpv
 let tset = -1
 let j = 0
 while j < 24
@@ -281,7 +288,7 @@ let settle_code_ns = 1e9*tset
 let tsw = 0
 let p = 1
 while p < 9
-  let tc = tsv + 18*p*tpv + dlv
+  let tc = tsv + 19*p*tpv + dlv
   let tw = rw[2*p]
   let ta = tw - tpv
   meas tran smw avg sm from=$&ta to=$&tw
@@ -329,6 +336,8 @@ echo "window_error_ps = $&window_error_ps"
 echo "open_delay_ps = $&open_delay_ps"
 echo "open_spread_ps = $&open_spread_ps"
 echo "stb_path_ns = $&stb_path_ns"
+let open_cm_offset_mv = 1000*cmo
+echo "open_cm_offset_mv = $&open_cm_offset_mv"
 let d0 = dd[0]
 let dwp = (0.5 - d0)*5e-12*8/7
 let dwn = (-0.5 - d0)*5e-12*8/7

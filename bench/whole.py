@@ -20,7 +20,7 @@ T_RESET = 5e-9
 # Start the records at a fixed time after reset release. The logic takes a fixed number of
 # clock cycles from reset release to DONE (tests/tb_cal_sar.sv prints it), the clock chain
 # about two more to start; the bench fails if DONE is not up by then.
-CAL_CYCLES = 294
+CAL_CYCLES = 320
 T_RECORDS = T_RESET + (CAL_CYCLES + 6) * T_LO
 
 # Set the two tones for at least 0.1 Vpp each at the IF from the lowest gain of the four corners

@@ -16,9 +16,10 @@ XMT TAIL STBB VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100
 XM1 DP X TAIL VDD sky130_fd_pr__pfet_01v8 w=50 l=0.6 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XM2 DQ Y TAIL VDD sky130_fd_pr__pfet_01v8 w=50 l=0.6 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* pfet cross pair in the stack: l=0.3 for matching
-XM3 YH XH DP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 XH YH DQ VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet cross pair in the stack: l=0.15, w=8 for matching
+* At l=0.3 this pair regenerated three times slower at ss_cold (4.0 against 1.3 ns for 1 mV).
+XM3 YH XH DP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 XH YH DQ VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nfet cross pair: XH is on the Y side, so it rises first when X > Y
 XM5 YH XH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

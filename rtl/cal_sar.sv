@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module cal_sar #(
-    parameter int SETTLE      = 2,     // code change to window request, ph0 cycles
+    parameter int SETTLE      = 3,     // code change to window request, ph0 cycles
     parameter int SETTLE_SEL  = 4,     // same after a change of SEL
     parameter int INIT_SETTLE = 7,     // same for the first decision after reset
     parameter int NWIN        = 2,     // detector window, LO periods

@@ -5,7 +5,7 @@
 module tb_cal_sar;
 
     // Protocol, as rtl/cal_sar.sv defaults
-    localparam int  SETTLE      = 2;
+    localparam int  SETTLE      = 3;
     localparam int  SETTLE_SEL  = 4;
     localparam int  INIT_SETTLE = 7;
     localparam int  NWIN        = 2;

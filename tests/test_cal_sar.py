@@ -8,7 +8,7 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Protocol defaults of rtl/cal_sar.sv
-SETTLE, SETTLE_SEL, INIT_SETTLE, NWIN = 2, 4, 7, 2
+SETTLE, SETTLE_SEL, INIT_SETTLE, NWIN = 3, 4, 7, 2
 DECISIONS = 34
 
 # Synchroniser and first load, the first decision, seven after a change of SEL, 26 after a code

@@ -161,6 +161,42 @@ its own time constant, and so does the signal, so with a window of two LO period
 residual in LSB is set by the averagers' filtering and N alone; the comparator needs 4.5 ns for
 0.33 mV at ss_cold.
 
+**The comparator missed the read time at ss_cold (5.04 ns against about 4.8, bench ddet).**
+Cause: the pfet cross pair at l = 0.3 um regenerated slowly, and both outputs sat near the nfet
+threshold for about 3 ns. Fix: w = 8, l = 0.15 um. A scratch deck gave 1.3 ns against 4.0 ns
+for a 1 mV input, and the strobe path and comparator now take 2.04 ns at ss_cold.
+
+**The common residual sat at -0.25 LSB at tt where an ideal model of the averagers gave +0.05
+(bench ddet).** Cause: the res_high_po model's voltage coefficient depends on length, so a
+5 kohm resistor with about 1.6 V across it rectified differently from the mean's 40 kohm legs;
+ideal resistors halved the error. Fix: each line's resistor is eight legs identical to the
+mean's, which took the error from -0.27 to -0.01 LSB in a short deck.
+
+**The per-line spread followed the decision order, not the line (bench ddet).** Cause: between
+windows X and Y floated, each strobe's kickback pulled their common mode down (to 0.08 V against
+0.22 V), and the integrator loaded the averagers only from the window's opening. Fix: the hold
+switches stay closed through the reset, so the load on both averagers is the same at all times.
+The spread fell to 0.01 to 0.06 LSB. Integrator capacitors of 0.5 pF gave 40 % more signal, but
+the kickback drove X and Y to about 0 V and ss_cold failed to resolve, so they stay at 0.8 pF.
+
+**The common residual moved with the corner after the resistor fix (tt -0.007, ss_cold +0.16
+LSB).** Cause: a w = 0.5 um switch per mean leg does not match a w = 4 um switch carrying eight
+legs, since narrow and wide devices differ in on-resistance. Fix, at tt and ss_cold only: widths
+w = 5 and 0.625 um give -0.06 and +0.04 LSB; ff_hot stays at -0.21 LSB (open). A matched
+w = 0.625 um switch per leg in every line path would fix it at every corner for 56 more MOSFETs,
+over the detector's budget of 120.
+
+**The second cut trades settling time and the noise ratio (bench ddet).** A window of two LO
+periods with SETTLE = 3 meets the common residual (-0.06 and +0.04 LSB at tt and ss_cold), the
+per-line spread (0.06 and 0.02 LSB) and the code step (-0.01 and -0.03 LSB) at 116 MOSFETs, but
+a decision takes 9 cycles (10 after a change of SEL), so the calibration takes 320 cycles,
+1.067 us against the 0.9 us budget. The signal fell to 0.52 and 0.39 mV per LSB, because the
+integrator's load now stays on the averagers: kT/C of X - Y alone (0.10 mV) leaves 1 LSB at 5.1
+and 4.3 times that noise, and with the comparator's noise estimated as in the first cut the
+ratio is below 1 (budget 4, not met). A window of three periods was better (0.74 mV per LSB at
+tt) but took 125 MOSFETs. At ff_hot the comparator's memory (about 0.2 mV, bench cmp) is as large
+as half an LSB, and bench cmp's falling decision fails there.
+
 ## calibration logic
 
 **Setup at the slow corner missed by 7.7 ns (flow, first cut).** Registering both outcomes of
