@@ -245,8 +245,12 @@ module cal_sar #(
     logic signed [5:0] low_shift_q;    // floor((2 o + 1) / 2) - 3
     logic signed [6:0] sum_q [2];
     logic [3:0]        fin_q [2];      // new code
+    logic [2:0]        low_part_q;     // l7 + low shift, low two bits and carry
+    logic [1:0]        l7_high_q;
     logic signed [6:0] low_sum_q;
     logic [3:0]        lo_q;           // line 7 at code - 3
+    logic [2:0]        high_part_q [2];
+    logic [1:0]        fin_high_q [2];
     logic signed [6:0] high_sum_q [2];
     logic [3:0]        hi_q [2];       // line 7 at code + 3
 
@@ -289,11 +293,22 @@ module cal_sar #(
         // Stage 4: round and clamp
         for (int b = 0; b < 2; b++)
             fin_q[b] <= dec_q.first_step ? first_q[b] : clamp(sum_q[b]);
-        low_sum_q <= $signed({3'b000, state.l7}) + {low_shift_q[5], low_shift_q};
+        low_part_q <= {1'b0, state.l7[1:0]} + {1'b0, low_shift_q[1:0]};
+        l7_high_q  <= state.l7[3:2];
 
-        // Stage 5 and 6: p7 test codes, shifted by the offset
+        // Stage 5: p7 test codes, high halves of the offset sums
+        low_sum_q <= $signed({5'($signed({3'b000, l7_high_q}) + $signed(low_shift_q[5:2])
+                                 + $signed({4'b0000, low_part_q[2]})), low_part_q[1:0]});
         for (int b = 0; b < 2; b++) begin
-            high_sum_q[b] <= $signed({3'b000, fin_q[b]}) + {high_shift_q[5], high_shift_q};
+            high_part_q[b] <= {1'b0, fin_q[b][1:0]} + {1'b0, high_shift_q[1:0]};
+            fin_high_q[b]  <= fin_q[b][3:2];
+        end
+
+        // Stage 6 and 7: high halves, round and clamp
+        for (int b = 0; b < 2; b++) begin
+            high_sum_q[b] <= $signed({5'($signed({3'b000, fin_high_q[b]}) + $signed(high_shift_q[5:2])
+                                        + $signed({4'b0000, high_part_q[b][2]})),
+                                      high_part_q[b][1:0]});
             hi_q[b]       <= clamp(high_sum_q[b]);
         end
         lo_q <= clamp(low_sum_q);

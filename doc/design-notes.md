@@ -209,6 +209,14 @@ clock gate's check (-0.10 ns) and the sequencer's chain of priorities into about
 (-0.98 ns), fixed by launching the gate's enable from a flop on the ungated clock and by a flat
 sequencer. Setup slack +0.042 ns, hold +0.133 ns, no route violation (bench flow).
 
+**With SETTLE = 3 the same logic missed setup by 0.45 ns (flow).** The new constant moved
+synthesis and placement, and the p7 test's sum of a code and the offset (a 4-bit and a 6-bit
+operand in one stage) became the worst path, through a weak or3 of 1.0 ns at ss_n40C_1v60. A
+tighter ABC target (1.0 ns) and a setup margin for repair (0.4 ns) gave -0.45 and -0.51 ns.
+Fix: both p7 test sums are split in halves over two stages, as the step-0 sums are; the ninth
+cycle of a decision leaves room for the extra stage. Setup +0.071 ns, hold +0.109 ns, no route
+violation (bench flow).
+
 **Loading the search result as the balance biased every step by half an LSB (tests/tb_cal_sar.sv,
 case A).** A search ending at c brackets the balance in (c, c+1). Along the chains of lines
 3, 6, 1, 4 and 5, 2, 7 the bias built up to about 2 LSB of edge drift while every width stayed
