@@ -233,24 +233,15 @@ module tb_cal_sar;
         step_ideal = 8.0 + (delay_ps(partner(m)) - skew[m]) / LSB;
     endfunction
 
-    function automatic real worst_code_error();
+    // Worst distance of a searched code from its ideal, or from its step's ideal
+    function automatic real worst_error(input bit per_step);
         real e, w = 0.0;
         for (int m = 1; m < 8; m++) begin
-            e = real'(trim[4*m +: 4]) - ideal_code(m);
+            e = real'(trim[4*m +: 4]) - (per_step ? step_ideal(m) : ideal_code(m));
             if (e < 0) e = -e;
             if (e > w) w = e;
         end
-        worst_code_error = w;
-    endfunction
-
-    function automatic real worst_step_error();
-        real e, w = 0.0;
-        for (int m = 1; m < 8; m++) begin
-            e = real'(trim[4*m +: 4]) - step_ideal(m);
-            if (e < 0) e = -e;
-            if (e > w) w = e;
-        end
-        worst_step_error = w;
+        worst_error = w;
     endfunction
 
     function automatic real worst_width(input int lo, input int hi);
@@ -274,8 +265,8 @@ module tb_cal_sar;
         for (int k = 0; k < 8; k++) s = {s, $sformatf(" %0.2f", (width(k) - mean_width()) / LSB)};
         for (int m = 0; m < 8; m++) c = {c, $sformatf(" %0d", trim[4*m +: 4])};
         $display("%s: done %0d cycles (%0.3f us), %0d decisions, cal_ok %b, codes%s, worst code error %0.2f, worst step error %0.2f, width - mean (LSB):%s",
-                 name, cycles, cycles * TCLK / 1000.0, decisions, cal_ok, c, worst_code_error(),
-                 worst_step_error(), s);
+                 name, cycles, cycles * TCLK / 1000.0, decisions, cal_ok, c, worst_error(1'b0),
+                 worst_error(1'b1), s);
     endtask
 
     task automatic draw_plant(input real span, input real offset_span, input real ripple_span);
@@ -321,8 +312,8 @@ module tb_cal_sar;
         show_result("A", cycles);
         for (int m = 0; m < 8; m++) skew_a[m] = skew[m];
         if (cal_ok !== 1'b1) begin fail("A: CAL_OK 0 inside the trim range"); misses = {misses, " A"}; end
-        if (worst_code_error() > 1.0) begin
-            fail($sformatf("A: a code is %0.2f off its ideal (> 1)", worst_code_error()));
+        if (worst_error(1'b0) > 1.0) begin
+            fail($sformatf("A: a code is %0.2f off its ideal (> 1)", worst_error(1'b0)));
             misses = {misses, " A"};
         end
         $display("decisions = %0d", decisions);
@@ -383,7 +374,7 @@ module tb_cal_sar;
         #(2.3 * TCLK);
         run_cal("C", cycles);
         show_result("C", cycles);
-        if (cal_ok !== 1'b1 || worst_code_error() > 1.0) begin
+        if (cal_ok !== 1'b1 || worst_error(1'b0) > 1.0) begin
             fail("C: no calibration after a reset mid-search");
             misses = {misses, " C"};
         end
@@ -397,7 +388,7 @@ module tb_cal_sar;
         show_plant("K");
         run_cal("K", cycles);
         show_result("K", cycles);
-        if (cal_ok !== 1'b1 || worst_code_error() > 1.0) begin
+        if (cal_ok !== 1'b1 || worst_error(1'b0) > 1.0) begin
             fail("K: no calibration on plant K");
             misses = {misses, " K"};
         end
@@ -412,16 +403,16 @@ module tb_cal_sar;
             w7 = worst_width(7, 7);
             if (cal_ok === 1'b1) nok++;
             if (dut.state.railed) nrail++;
-            if (worst_code_error() <= 1.0) nclose++;
+            if (worst_error(1'b0) <= 1.0) nclose++;
             if (cal_ok === 1'b1 && (w6 > 3.0 || w7 > 3.0))
                 fail($sformatf("S%0d: CAL_OK 1 with widths %0.2f and %0.2f LSB off", i, w6, w7));
             if (cal_ok === 1'b1 && w7 > 1.5) nlate++;
             if (w6 > wmax6) wmax6 = w6;
             if (w7 > wmax7) wmax7 = w7;
-            if (worst_code_error() > emax) emax = worst_code_error();
-            d = worst_step_error();
+            if (worst_error(1'b0) > emax) emax = worst_error(1'b0);
+            d = worst_error(1'b1);
             if (d > dmax) dmax = d;
-            if (cal_ok !== 1'b1 || worst_code_error() > 1.0) begin
+            if (cal_ok !== 1'b1 || worst_error(1'b0) > 1.0) begin
                 show_plant($sformatf("S%0d", i));
                 show_result($sformatf("S%0d", i), cycles);
             end
