@@ -23,7 +23,7 @@ on the schematic and name their run under "Runs" below.
      - Q leads I by two slots in the core's branch signs.
      - Every HRR figure and whole's sideband need the wanted tone at +f_IF
        (``bench/measure.py`` raises otherwise), and ``tests/test_measure.py`` refuses a
-       record with I and Q swapped. Met: hrr reads the wanted tone at +f_IF at tt (run 1).
+       record with I and Q swapped. Met: hrr reads the wanted tone at +f_IF at every corner (run A).
    * - R2
      - Off switches conduct at the IM3 level when a branch node swings below ground.
      - medium
@@ -31,12 +31,12 @@ on the schematic and name their run under "Runs" below.
        The +0.1 V node budget is not met (see status), and no further fix was made because
        IM3 holds with a wide margin.
      - Bench im3 prints node_min_v beside im3_dbc. Open, listed in ``signoff/pending``
-       (branch_node): RUN_R2.
+       (branch_node): lowest live node +0.027 to +0.046 V at the four corners against +0.1 V, IM3 -70.9 dBc at worst (run A).
    * - R3
      - The output conductance changed from slot to slot, so the IF pole set an HRR3 floor.
      - high
      - R1a, R1b and Rw_a sized for one output conductance in every slot.
-     - ``make sweep-cload`` runs hrr at the nominal and twice the IF load: RUN_R3.
+     - ``make sweep-cload`` runs hrr at the nominal and twice the IF load: HRR3 42.57 and 42.60 dB at tt, 37.90 and 38.08 dB at ss_hot, at 0.15 pF and twice that (run C). Met, within 2 dB.
    * - R4
      - The strobe ripple travelled with the signal through the exchange and biased every
        step, so p_7 ended 30 ps narrow and lines railed.
@@ -47,12 +47,12 @@ on the schematic and name their run under "Runs" below.
      - The trim range and LSB did not add up over corners.
      - high
      - Four bits, LSB at least 3.6 ps at ff_hot, about 5 ps at tt, at most 10 ps at ss_cold.
-     - Bench trim prints LSB, range and monotonicity at every corner: RUN_R5.
+     - Bench trim prints LSB, range and monotonicity at every corner: LSB 5.30 ps, range 79.4 ps, monotonic at tt on the first cut (run E); the other corners not run on this version.
    * - R6
      - The comparator offset budget held only at nominal.
      - medium
      - Offset budget stated in mV at the worst corner, input pair at least 30 um^2.
-     - Bench ddet prints the static error before the exchange: RUN_R6. No mismatch run of
+     - Bench ddet prints the static error before the exchange: static error before the exchange -0.61 and +0.48 LSB at tt, -1.10 and +0.68 LSB at ff_hot, at nominal only (run B).. No mismatch run of
        the detector yet (the trim search, bench mismatch, is not built).
    * - R7
      - Equal widths do not put edges 45 degrees apart, so "1 ps rms residual" was out of
@@ -66,32 +66,32 @@ on the schematic and name their run under "Runs" below.
      - high
      - Keepers, a two-stage retimer, an order monitor, and counter B as two follower latches
        of A.
-     - Bench startup: six release phases, a 20 ns stopped clock and a runt edge: RUN_R8.
+     - Bench startup: six release phases, a 20 ns stopped clock and a runt edge: ready in 12.5 to 12.9 ns at the four corners (run A). Met. The order monitor's re-reset path is not exercised by any case.
    * - R9
      - CMP changed inside the logic's sampling window, so capture flops went metastable.
      - high
      - One strobe per request, CMP read through a synchronising flop at least one clock
        period after the window's end, bridges with in_low = in_high.
      - Bench ddet prints the STB-to-CMP delay, bench logic the unknown outputs after reset,
-       and whole reads every trim bit at a rail: RUN_R9.
+       and whole reads every trim bit at a rail: 2.04 ns from the window's end to a settled CMP at ss_cold (run B); no unknown output after reset (run A); every trim bit at a rail in whole (run A). Met in simulation; the routed logic's late outputs at the slow corner are open (``signoff/pending``, logic_output_timing).
    * - R10
      - The CI budget was above the specification's aim.
      - medium
      - Cheaper whole circuit, one record a small-signal bench.
-     - ``.ci/run`` wall time: RUN_R10.
+     - ``.ci/run`` wall time: 2,911 s (run A) against the 60 min budget and the 30 min aim. Open against the aim.
    * - R11
      - A strobed RC detector cannot both settle and reject the ripple in time.
      - high
      - The windowed detector: DC-exact averagers, a difference integrated over exactly
        N LO periods from a fixed phase of the selected line, exchanged windows half a period
        later.
-     - Bench ddet at tt, ss_cold and ff_hot, and whole at every corner: RUN_R11.
+     - Bench ddet at tt, ss_cold and ff_hot, and whole at every corner: open: the residuals meet their budgets at tt and ss_cold but not at ff_hot (run B), and whole ends with CAL_OK 0 at tt, ss_cold and ss_hot and with 5.3 ps rms at ff_hot (run A).
    * - V1
      - The fundamental ripple folded into the step-1 offset had no range budget.
      - medium
      - Moot with the window (V2): no ripple reaches the decision except the residual that
        the exchange timing folds into the offset.
-     - Bench ddet prints the static error before the exchange: RUN_V1.
+     - Bench ddet prints the static error before the exchange: -0.61 / +0.48 LSB at tt, -1.10 / +0.68 LSB at ff_hot, within 2 LSB at nominal (run B).
    * - V2
      - No RC filter settles and rejects the even harmonics in time.
      - high
@@ -107,30 +107,51 @@ on the schematic and name their run under "Runs" below.
      - medium
      - Eight LO cycles a decision, whole at most 1.2 us simulated and 30 min on one thread,
        1,150 MOSFETs.
-     - ``bench/mosfets.py`` and whole's run time: RUN_V4.
+     - ``bench/mosfets.py`` and whole's run time: 927 MOSFETs, 1,313 ns simulated, 44.5 min at tt on one thread beside the CI run (run A). Open on the simulated time and the run time.
    * - V5
      - CMP could be read before the comparator decided at ss_cold.
      - high
      - CMP read NWIN + 3 clock edges after the request, at least two periods after the
        worst window end.
-     - Bench ddet at ss_cold prints the STB-to-CMP delay against the time left: RUN_V5.
+     - Bench ddet at ss_cold prints the STB-to-CMP delay against the time left: 2.04 ns at ss_cold against about 4.8 ns (run B). Met in simulation.
    * - V6
      - The passive integrator's residual does not fall with the window length.
      - medium
      - Rejection set by the integrator's time constant, signal by N.
-     - Bench ddet's static error per SEL and CHOP state: RUN_V6.
+     - Bench ddet's static error per SEL and CHOP state: residual mean -0.06 LSB at tt, +0.04 LSB at ss_cold, -0.21 LSB at ff_hot (run B).
    * - V7
      - A change of SEL settles slower than a code step.
      - medium
      - The first decision after a change of SEL waits longer.
-     - tests/tb_cal_sar.sv counts the cycles, bench ddet prints both settling times: RUN_V7.
+     - tests/tb_cal_sar.sv counts the cycles, bench ddet prints both settling times: the first decision after a change of SEL waits four cycles, a code step three (tests/tb_cal_sar.sv); code-step error -0.01 to -0.03 LSB (run B).
    * - V8
      - A DC gain mismatch between the averagers is not corrected by the exchange.
      - medium
      - Equal source resistance and equal loading of both averagers.
-     - Bench ddet's static error per line: RUN_V8.
+     - Bench ddet's static error per line: spread 0.01 to 0.06 LSB at tt and ss_cold, 0.16 LSB at ff_hot (run B).
+
+   * - C1
+     - With the calibration doing nothing, whole would still pass every row.
+     - high
+     - whole plants 14.8 ps on line 3 and prints the calibrated figures only for CAL_OK 1 and
+       widths within 3 ps rms.
+     - whole withheld them at every corner (run A). A dead-comparator fault is not built yet
+       (``signoff/pending``, faults).
+   * - C2
+     - The logic could read the previous comparator decision.
+     - high
+     - As V5: CMP read NWIN + 3 edges after the request through a synchronising flop.
+     - tests/tb_cal_sar.sv makes CMP unknown from the window's end until it resolves; 2.04 ns at
+       ss_cold (run B).
 
 Runs
 ----
 
-RUNS
+- Run A: ``.ci/run`` on a fresh clone at commit 470bc27, which runs ``signoff run`` on
+  ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both, 2,911 s).
+- Run B: ``signoff sim signoff/cattail.toml ddet --corner C`` and ``... cmp --corner C`` at tt,
+  ss_cold and ff_hot on the detector of this version.
+- Run C: ``make sweep-cload``, recorded in ``doc/sweeps/cload.txt``.
+- Run D: the first cut's whole runs and the 450 ns decision trace (``doc/design-notes.md``,
+  whole-circuit bench).
+- Run E: ``signoff sim signoff/cattail.toml trim --corner tt`` on the first cut.

@@ -1,76 +1,99 @@
 # cattail-mixer
 
 cattail-mixer is a passive eight-phase harmonic-reject I/Q down-conversion mixer on SKY130
-(sky130A), for the observation receiver of a sub-GHz transmitter. A resistive "kill one of
-eight" core weights three 45-degree-spaced square waves 1 : sqrt2 : 1 in the voltage domain, so
-the third and fifth LO harmonics cancel; the nfet switches hang from ground-referenced nodes and
-exactly one switch per output conducts at any instant. The 300 MHz LO comes on chip from a
-differential 1.2 GHz clock through a C2MOS Johnson counter on CK and two follower latches on
-CKB (the other four phases, half a clock period later), NAND-gated into eight 12.5 %
-pulses, each line with a 4-bit capacitor trim that a start-up search (rtl/cal_sar.sv) sets from
-an RC duty detector and a StrongARM comparator. The outputs drive 0.15 pF differential ADC
-inputs directly.
+(sky130A), for the observation receiver of a sub-GHz transmitter. Its outputs drive 0.15 pF
+differential ADC inputs directly, with no IF amplifier.
+
+A resistive "kill one of eight" core weights three 45-degree-spaced square waves 1 : sqrt2 : 1
+in the voltage domain, so the third and fifth LO harmonics cancel. The nfet switches hang from
+ground-referenced nodes, and exactly one switch per output conducts at any instant. The 300 MHz
+LO comes on chip from a differential 1.2 GHz clock through a C2MOS Johnson counter on CK and two
+follower latches on CKB, NAND-gated into eight 12.5 % pulses. Each pulse line has a 4-bit
+capacitor trim. After reset a successive-approximation search (rtl/cal_sar.sv) sets the trims
+from a windowed duty-cycle detector and a StrongARM comparator.
 
 ```
- CKP,CKN -> ckrx -> CK,CKB -> johnson A (CK)      -> ph0 ph2 ph4 ph6 -+
+ CKP,CKN -> ckrx -> CK,CKB -> johnson A (CK)             -> ph0 ph2 ph4 ph6 -+
                               2 x blatch (CKB, fed by A) -> ph1 ph3 ph5 ph7 -+
- RST_N -> rstsync (counters' reset RB, order monitor PH0/PH1/PH3, RUN)
+ RST_N -> rstsync (counters' reset, order monitor, RUN)
  T[31:0] -> 8 x phbuf + trim4 -> 8 x pgate (NAND only, RUN) -> 8 x swdrv -> P0..P7
                                                                       |
-        RFP,RFN -> core (kill one of eight, 32 switches) -> IFIP IFIN IFQP IFQN (0.15 pF diff.)
+        RFP,RFN -> core (kill one of eight, 32 switches) -> IFIP IFIN IFQP IFQN
                                                                       |
-        P0..P7 -> ddet (P_SEL vs mean, CHOP) -> X,Y -> sarcmp -> CMP -> cal_sar.sv (on ph0)
+ P0..P7, SEL[7:0], REF[7:0], CHOP, STRB -> ddet (window of N LO periods) -> X,Y,STB
+                                           -> sarcmp -> CMP -> cal_sar.sv (clock ph0)
 ```
 
 ## Results
 
-First cut, not signed off. Every row not met, and every part not built, is in `signoff/pending`,
-which CI prints. All figures below are on the schematic (no layout yet), from
-`signoff sim signoff/cattail.toml BENCH --corner C` runs of this version unless said otherwise.
+These figures are on the schematic (no layout yet), from one `signoff run` of each
+configuration in a CI rehearsal (`.ci/run` on a fresh clone at commit 470bc27, 2,911 s), unless
+a row names another run. Every row not met, and every part not built, stands in
+`signoff/pending`, which CI prints.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | limit | bench |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit or budget | bench |
 |---|---|---|---|---|---|---|
-| conversion loss (dB) | 22.75 | 22.75 | 23.19 | 22.76 | <= 25 | conv |
-| IF bandwidth, 0.15 pF diff. (MHz) | 214 | 172 | 157 | 273 | >= 100 | ifbw |
-| IM3 at 0.1 Vpp/tone IF (dBc) | -93.6 | -86.3 | -77.8 | IM3_FFH | <= -50 | im3 |
-| lowest live branch node at that level (V) | -0.10 | | | | budget >= +0.1 | im3 |
-| HRR3 / HRR5 at reset codes (dB) | 43.0 / 43.0 | HRR_SSC | 38.3 / 42.9 | HRR_FFH | HRR5 >= 34 | hrr |
-| start-up, worst of 8 cases (ns) | 12.9 | 14.2 | 14.2 | 12.7 | <= 100 | startup |
-| pulse widths (ps) | 389-403 | 393-412 | 364-379 | 390-402 | | pulses |
-| pulse gaps at vdd/2 (ps) | 16.0-24.9 | 6.1-20.3 | 39.0-50.8 | 17.2-24.3 | budget 5-25 | pulses |
-| pulse edge 10-90 % (ps) | 53 | 70 | | | budget <= 60 at ss_cold | pulses |
-| clock-chain power (mW) | 3.27 | 2.55 | | | | pulses |
-| trim LSB, range (ps), monotonic | 5.30, 79.4, yes | | | | LSB about 5 at tt | trim |
-| detector ripple at the strobe (LSB), settling (ns) | 0.40, 70.2 | | | | budget 0.15, 40 | ddet |
-| detector STRB to STB, worst SEL (ns) | 3.54 | | | | | ddet |
-| comparator resolve time, 0.5 LSB (ps) | | 2958 | | | | cmp |
-| whole circuit from reset (tt): DONE, CAL_OK, codes | 1751 ns, 0, 8 4 7 5 3 9 5 8 | | | | CAL_OK 1 | whole (see below) |
-| same: widths rms, HRR3 searched / reset codes, sideband, power | 10.0 ps, 41.2 / 47.1 dB, 47.7 dB, 3.35 mW | | | | 3 ps; 34 dB; 30 dB; 6 mW | whole |
-| calibration logic through OpenROAD: route violations, setup, hold slack (ns) | 0, -7.729, +0.117 | | | | 0, >= 0, >= 0 | flow |
+| conversion loss at 10 MHz IF (dB) | 22.57 | 22.65 | 22.94 | 22.60 | at most 25 | conv |
+| IF 3-dB bandwidth into 0.15 pF differential (MHz) | 215.9 | 174.2 | 159.9 | 274.5 | at least 100 | ifbw |
+| same, core alone (MHz) | 214.5 | 172.0 | 159.5 | 272.5 | at least 100, extracted | corebw |
+| IM3 at 0.1 Vpp per tone at the IF (dBc) | -75.4 | -78.3 | -70.9 | -77.4 | at most -50 | im3 |
+| lowest live branch node at that level (V) | +0.034 | +0.039 | +0.046 | +0.027 | budget +0.1, not met | im3 |
+| HRR3 at the reset codes (dB) | 44.2 | 38.3 | 38.4 | 47.2 | | hrr |
+| HRR5 at the reset codes (dB) | 43.2 | 41.5 | 42.7 | 40.9 | at least 34 | hrr |
+| start-up, worst of eight cases (ns) | 12.7 | 12.9 | 12.9 | 12.5 | at most 100 | startup |
+| whole from reset: CAL_OK | 0 | 0 | 0 | 1 | 1 | whole |
+| same: pulse widths rms after the search (ps) | 12.9 | 24.6 | 18.7 | 5.3 | budget 3 | whole |
+| same: HRR3 with the searched codes (dB) | 42.0 | 36.4 | 35.8 | 43.4 | at least 34 once valid | whole |
+| same: supply power after DONE (mW) | 4.02 | | | | at most 6 | whole |
 
-Empty cells have not been run for this version; CI (`signoff run`) runs every row at every
-corner. The whole-circuit bench takes 70 min on one thread at tt against its budget of
-8 min, so sign-off stops it at 8 min and its rows stay open (docs/design-notes.md,
-"whole-circuit bench"). Its tt figures come from one run of bench/whole.py with signoff's tt
-header and netlist (the figures read from its raw files, whose last records ended a few ps past
-the transients; fixed since). The calibration does not work yet: the search ends without a
-rail, but leaves p7 30 ps narrower than the rest, the p7 check clears CAL_OK, and HRR3 with the
-searched codes is lower than with the reset codes (docs/design-notes.md).
+HRR5 is read at 20 MHz IF in the same record as HRR3 (doc/design-notes.md, mixer benches). The
+whole circuit calibrates in 320 clock cycles (DONE at 1,071 ns at every corner), but the search
+does not yet equalise the widths, so whole prints no sideband or calibrated HRR3 and the rows
+function_tt, function and hrr3_cal stay open (doc/design-notes.md, whole-circuit bench). The
+calibration logic's reset test finds no unknown output, and through the OpenROAD flow it routes
+with no violation, with +0.071 ns of setup and +0.109 ns of hold slack at the slow and fast
+corners with a 5 % derate (benches logic and flow).
+
+The detector's bench is run outside sign-off, since no row reads it. Its figures, from
+`signoff sim signoff/cattail.toml ddet --corner C` on this version:
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| output per LSB (mV) | 0.519 | 0.388 | 0.687 | |
+| residual after the step-1 correction, mean over the lines, direct / exchanged (LSB) | -0.062 / -0.061 | 0.038 / 0.034 | -0.217 / -0.206 | 0.1 |
+| residual spread over the lines, direct / exchanged (LSB) | 0.059 / 0.029 | 0.022 / 0.012 | 0.156 / 0.078 | 0.15 |
+| error of an 8-LSB code step after three cycles (LSB) | -0.010 | -0.028 | -0.009 | 0.25 |
+| strobe path and comparator for 0.5 LSB (ns) | 1.01 | 2.04 | 0.69 | about 4.8 at ss_cold |
+
+The whole circuit has 927 MOSFETs (`python3 bench/mosfets.py`) and simulates 1,313 ns, which
+took 44.5 min on one thread at tt with the CI run beside it.
 
 ## Use
 
-Tools the project needs: the machine's `signoff` command (the sign-off; its last line is the
-verdict, and only SIGNOFF PASS is signed off), ngspice 45 with d_cosim, Icarus Verilog, Python 3
-with numpy, scipy and pytest (`.ci/run` installs the Python packages, pinned).
+You need the machine's `signoff` command, which is the project's sign-off. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with d_cosim, Icarus
+Verilog 13, the OpenROAD flow scripts with sky130hd, and Python 3. `make test` installs the
+pinned Python packages of `requirements.txt` (numpy, scipy, pytest) before it runs.
 
-    make whole    # the whole circuit from reset at typical: calibration, two tones, HRR3; prints its figures
-                  # (signoff/local.toml: the same configuration with time-outs multiplied; about an hour)
-    make test     # measurement code and calibration-logic tests (pytest)
+| command | what it does |
+|---|---|
+| `make test` | measurement code and calibration-logic tests (pytest) |
+| `make whole` | the whole circuit from reset at typical, with its figures |
+| `make signoff` | every check of `signoff/cattail.toml` and `signoff/core.toml` |
+| `make sweep-corners` | every mixer bench but whole at the four corners, into `doc/sweeps/` |
+| `make sweep-cload` | hrr at the nominal and twice the IF load, into `doc/sweeps/` |
 
-`make signoff` runs every check; `.ci/run` is CI (tests, then the whole sign-off).
+`.ci/run` is CI. It runs `make test`, prints `signoff/pending`, then runs `signoff run` on
+each configuration.
 
 ## Layout of the repository
 
-`design/` one block a file (SPICE); `rtl/` the calibration logic; `bench/` ngspice decks and
-bench scripts; `signoff/` the configuration, the locked limits and `pending`; `tests/` pytest;
-`docs/` design notes and the review table.
+| folder | contents |
+|---|---|
+| `design/` | one block a file, hand-written SPICE |
+| `rtl/` | the calibration logic and its d_cosim wrapper |
+| `bench/` | ngspice decks and bench scripts |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `tests/` | pytest and the RTL bench |
+| `flow/` | the OpenROAD configuration and constraints of the logic |
+| `doc/` | design notes, the review table and recorded sweeps |

@@ -30,14 +30,15 @@ same run); the gate's turn-off kick takes a node to -0.15 V for about 40 ps (fee
 the same on every node. Listed as open in the review table (R2).
 
 **The lowest live branch node stays below the +0.1 V budget with the real clock chain (bench im3,
-schematic).** With the tones set for at least 0.1 Vpp at the IF: -0.091 V at tt (0.110 Vpp),
-+0.051 V at ss_hot (0.103 Vpp), +0.049 V at ff_hot (0.106 Vpp). Not fixed, and listed in
-`signoff/pending` (branch_node), because IM3 holds with a wide margin: -88.6 dBc at tt with KLU
-and no device bypass, against the row's -50 dBc. Why it holds: at -0.09 V on its drain node an
-off switch sees 0.09 V of gate drive against a threshold near 0.45 V, about four decades of
-subthreshold current below its on current, and the drain junction's 0.09 V of forward bias
-passes a current many decades below the branch's 26 uA. Meeting the budget needs a node fraction
-near 0.3, about 1 dB more conversion loss.
+schematic).** With the tones set for at least 0.1 Vpp at the IF and the detector's second cut on
+the lines (CI rehearsal run): +0.034 V at tt, +0.039 V at ss_cold, +0.046 V at ss_hot and
++0.027 V at ff_hot; with the first cut it was -0.091 V at tt. Not fixed, and listed in
+`signoff/pending` (branch_node), because IM3 holds with a wide margin: -75.4, -78.3, -70.9 and
+-77.4 dBc in the same runs, against the row's -50 dBc. Why it holds: the node stays above ground,
+so an off switch sees no gate drive and its drain junction no forward bias; the budget's margin
+of 0.1 V was meant for the turn-off kick, which takes a node to -0.09 V at most for about 40 ps
+(feedthrough_min_v). Meeting the budget needs a node fraction near 0.3, about 1 dB more
+conversion loss.
 
 ## mixer benches
 
@@ -293,6 +294,24 @@ comparator read 0 at X - Y = +0.18 mV and 1 at -0.22 mV, so a decision within ab
 (1.7 ps) of the threshold is not reliable. Each step then errs by one to one and a half codes,
 and the chains of lines carry the errors on. Next: a detector with less offset and a cleaner
 comparator (the architecture's budgets), then this run again.
+
+**With the detector's second cut the search still leaves the widths unequal (whole, every
+corner, CI rehearsal: `.ci/run` on a fresh clone at commit 470bc27).** tt: CAL_OK 0, codes
+8 4 6 5 1 8 5 6, widths 361.5 to 402.8 ps (rms 12.9 ps, p7 the narrow one), HRR3 with the
+searched codes 42.0 dB against 44.2 dB at the reset codes (bench hrr), 4.02 mW after DONE.
+ss_cold: CAL_OK 0, rms 24.6 ps, HRR3 36.4 dB. ss_hot: CAL_OK 0, rms 18.7 ps, HRR3 35.8 dB.
+ff_hot: CAL_OK 1, rms 5.3 ps against the 3 ps budget, HRR3 43.4 dB. DONE at 1071 ns at every
+corner. The forward chain's lines (6, 1, 4) end far below mid-code at ss_cold and ss_hot (codes
+3, 1, 1 and 1, 0, 1): each step leaves its pulse off the mean by about the same amount in the
+same direction, and every later line of the chain starts from the edge that step left. Not
+fixed: the next run is a decision trace of this cut at ss_hot, as was done for the first cut
+above, to split the bias between the detector's residual under the real pulse shapes and the
+step-1 offset estimate. Run times on one thread with the CI run on all eight cores: 44.5 min at
+tt, 42.2, 39.9 and 48.1 min at ss_cold, ss_hot and ff_hot, for 1,313 ns simulated and 927
+MOSFETs (bench/mosfets.py: clkgen 555, core 48, detector 97, comparator 19, logic and CMP
+buffers 208).
+The whole CI rehearsal took 2,911 s (48.5 min) against the 60 min budget and the 30 min aim;
+the four whole runs set it.
 
 **Both whole runs at tt failed at the very end: the last record ended a few ps after the
 transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
