@@ -303,10 +303,17 @@ ss_cold: CAL_OK 0, rms 24.6 ps, HRR3 36.4 dB. ss_hot: CAL_OK 0, rms 18.7 ps, HRR
 ff_hot: CAL_OK 1, rms 5.3 ps against the 3 ps budget, HRR3 43.4 dB. DONE at 1071 ns at every
 corner. The forward chain's lines (6, 1, 4) end far below mid-code at ss_cold and ss_hot (codes
 3, 1, 1 and 1, 0, 1): each step leaves its pulse off the mean by about the same amount in the
-same direction, and every later line of the chain starts from the edge that step left. Not
-fixed: the next run is a decision trace of this cut at ss_hot, as was done for the first cut
-above, to split the bias between the detector's residual under the real pulse shapes and the
-step-1 offset estimate. Run times on one thread with the CI run on all eight cores: 44.5 min at
+same direction, and every later line of the chain starts from the edge that step left. A
+560 ns decision trace of this cut at tt (the first 17 decisions, each set against the widths
+measured at the pulse lines at vdd/2) shows why: line 3's direct readings cross zero where p3 is
+about 1 ps wider than the mean, its exchanged ones where it is about 6 ps narrower, and the
+exchanged gain is 0.11 mV a ps against 0.16 direct; line 6's direct readings cross zero where
+p6 is about 3 ps narrower. So in the whole circuit the detector's zero moves by about a code from
+line to line, which no single step-1 offset removes, and the exchanged and direct gains differ,
+which the half-sum of step 1 does not allow for. The detector bench, fed by ideal pulses of
+known width, shows neither. Not fixed: the next step is to find which of the lines' own edge
+shapes and the channels' unequal loading sets these two, in the detector bench with the clock
+chain's pulses. Run times on one thread with the CI run on all eight cores: 44.5 min at
 tt, 42.2, 39.9 and 48.1 min at ss_cold, ss_hot and ff_hot, for 1,313 ns simulated and 927
 MOSFETs (bench/mosfets.py: clkgen 555, core 48, detector 97, comparator 19, logic and CMP
 buffers 208).
