@@ -1,9 +1,8 @@
 * fixed trim codes and detector levels
-* Each level reaches cattail through a kit buf_1, as the logic's outputs do. Line m takes code cm
-* on T[4m+3:4m], T4m the LSB. The detector is held off (EN, SEL, REF and STRB low).
 .param c0=8 c1=8 c2=8 c3=8 c4=8 c5=8 c6=8 c7=8
 
-* trim bits
+* trim bits, line m code cm, T4m the LSB
+* Each level reaches cattail through a kit buf_1, as the logic's outputs do.
 VTD0 td0 0 {vdd*(floor(c0/1)-2*floor(c0/2))}
 XBT0 td0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 VTD1 td1 0 {vdd*(floor(c0/2)-2*floor(c0/4))}
@@ -69,7 +68,7 @@ XBT30 td30 0 0 vdd vdd t30 sky130_fd_sc_hd__buf_1
 VTD31 td31 0 {vdd*(floor(c7/8)-2*floor(c7/16))}
 XBT31 td31 0 0 vdd vdd t31 sky130_fd_sc_hd__buf_1
 
-* detector controls, all low
+* hold the detector off
 VLOW low 0 0
 XBsel0 low 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_1
 XBsel1 low 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_1

@@ -1,5 +1,4 @@
-# cal_sar: the calibration logic (rtl/cal_sar.sv) through the stock OpenROAD flow, sky130_fd_sc_hd.
-# Run from any folder: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> (bench/flow.py does).
+# Trim search through the OpenROAD flow
 
 FLOW_CFG_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 CATTAIL_ROOT := $(abspath $(FLOW_CFG_DIR)/..)
