@@ -37,6 +37,11 @@ def z_of(rec):
 IF_NAMES = ["v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)"]
 
 
+def tone_vpp(t, z, freqs):
+    """Smallest peak-to-peak level at the IF over the tones at +f in z."""
+    return 2 * min(abs(m.tone(t, z, f)) for f in freqs)
+
+
 def hrr(v):
     """HRR3 at 10 MHz IF and HRR5 at 20 MHz IF, each against the wanted tone at the same IF.
 
@@ -101,7 +106,7 @@ def im3(v):
             raise m.MeasureError(f"im3: node {n} is never live in the record")
         live_min = min(live_min, float(np.min(r[n][live])))
     z = z_of(r)
-    if_vpp = 2 * min(abs(m.tone(t, z, f)) for f in (30e6, 50e6))
+    if_vpp = tone_vpp(t, z, (30e6, 50e6))
     if if_vpp < IM3_LEVEL_VPP:
         raise m.MeasureError(f"im3: the tones reach {if_vpp:.4f} Vpp at the IF, below "
                              f"the {IM3_LEVEL_VPP} Vpp at which the row holds IM3")

@@ -18,8 +18,8 @@ T_GUARD = 10e-9
 T_RESET = 5e-9
 
 # Start the records at a fixed time after reset release. The logic takes a fixed number of
-# clock cycles from reset release to DONE (tests/tb_cal_sar.sv prints it), the clock chain
-# about two more to start; the bench fails if DONE is not up by then.
+# clock cycles from reset release to DONE (tests/tb_cal_sar.sv prints it); six more cover the
+# clock chain's start. The bench fails if DONE is not up by then.
 CAL_CYCLES = 320
 T_RECORDS = T_RESET + (CAL_CYCLES + 6) * T_LO
 
@@ -206,7 +206,7 @@ def main():
     t0, r0 = post.record(v, 0, post.IF_NAMES + [supply])
     z0 = post.z_of(r0)
     sideband = m.sideband_db(t0, z0, F_TONES)
-    if_vpp = 2 * min(abs(m.tone(t0, z0, f)) for f in F_TONES)
+    if_vpp = post.tone_vpp(t0, z0, F_TONES)
     power_mw = vdd * -float(np.mean(r0[supply])) * 1e3
 
     # read record 1: the third harmonic's tone, and the pulse widths
