@@ -1,52 +1,37 @@
-startup: time from reset release, a stopped clock or a runt edge to eight ordered pulses
-* What: clkgen from a supply ramp, with the core on its P lines, in eight cases:
-*   ph0..ph5  reset released at six phases of the 1.2 GHz clock, T/6 = 139 ps apart over one
-*             whole period, so one release lands within 70 ps of any critical instant (the
-*             CKB edge at which the retimer samples it among them);
-*   stop      after a release and a clean start, the clock is held (CKP high, CKN low) for
-*             20 ns, then runs on;
-*   runt      after that, one runt: in the CKP low phase CKP rises to 0.6 vdd and CKN falls
-*             to 0.4 vdd and back, a 120 ps triangle (a partial edge that may clock one
-*             counter and not the other).
-* For each case: the time from the event (release, restart, runt) to the first P0 rise of
-* the final run of whole LO cycles in which P0..P7 rise in the order 0,1,...,7 (each 200 to
-* 650 ps after the previous one) and each pulse falls before the next one rises (at vdd/2);
-* that run must reach the end of the case's window and hold at least three cycles. Printed
-* as ready_<case>_ns, and ready_ns = the worst case. A case that never gets there prints
-* 1e6 (failure), as does any measure that finds nothing.
-* Why: the specification's start-up row (<= 100 ns, budget 50 ns) and design review R8.
-* Stimulus: CKP/CKN 0..vdd, 50 ps edges, 100 ohm per side, CKP duty 49.5 %, CKN its
-* complement, made by a behavioural source from time so that the clock can be held and a
-* runt added (stimulus only). RST_N through a kit buf_2. Trim inputs at mid-code 8 through
-* kit buf_2s. Loads as in bench/pulses.sp: the core, its RF at 0.5 V through 50 ohm, the IF
-* MIM loads, 18 fF est. wire and detector tap a line, 20 fF on CLK.
-* Windows: ph cases 30 ns after the release; stop 24 ns after the restart; runt 30 ns after
-* the runt. tran 10p (10 ps step cap).
+* start-up time of the clock chain
 
-* ---- includes ----
+* include the clock chain
 .include $ROOT/design/clkgen.spice
 
-* ---- parameters ----
+* Set CKP's duty to 49.5 %, the input duty error the calibration must absorb.
 .param tck=833.333p tr=50p duty=0.495
-* reset release, clock hold (start, length), runt (time, height as a fraction of vdd)
+
+* Park the hold and the runt at 1 s, beyond every run, until a case sets them.
 .param trel=6.1n thold=1 tgap=0 trunt=1 arunt=0 wrunt=120p
 
-* ---- sources ----
+* supply clkgen and the buffers
 VDUT vdut 0 pwl(0 0 1n {vdd})
 VAUX vaux 0 pwl(0 0 1n {vdd})
-* clock time: runs with time, stands still from thold for tgap, then runs on
+
+* Run the clock on its own time, which stops from thold for tgap, so that the clock can be held.
 BTW tw 0 V = time < thold ? time : (time < thold+tgap ? thold : time-tgap)
-* CKP in (0..1): 50 ps ramps, high for duty*tck between the ramps' midpoints; plus the runt
+
+* shape CKP and the runt
 BCK ck1 0 V = max(0, min(1, min((v(tw)-2n-tck*floor((v(tw)-2n)/tck))/tr,
 + (duty*tck+tr-(v(tw)-2n-tck*floor((v(tw)-2n)/tck)))/tr)))
 + + arunt*max(0, 1-abs(time-trunt)/(wrunt/2))
+
+* drive CKP and CKN
 BCKP ckps 0 V = {vdd}*min(1, v(ck1))
 BCKN ckns 0 V = {vdd}*(1-min(1, v(ck1)))
 RCKP ckps ckp 100
 RCKN ckns ckn 100
+
+* release reset at trel
 VRST rsts 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
 XBR rsts 0 0 vaux vaux rst_n sky130_fd_sc_hd__buf_2
-* trim codes: mid-code 8 on every line (T(4m+3) high), each input from a kit buf_2
+
+* set every code to 8
 VTH th 0 {vdd}
 XBT0 0 0 0 vaux vaux t0 sky130_fd_sc_hd__buf_2
 XBT1 0 0 0 vaux vaux t1 sky130_fd_sc_hd__buf_2
@@ -81,23 +66,27 @@ XBT29 0 0 0 vaux vaux t29 sky130_fd_sc_hd__buf_2
 XBT30 0 0 0 vaux vaux t30 sky130_fd_sc_hd__buf_2
 XBT31 th 0 0 vaux vaux t31 sky130_fd_sc_hd__buf_2
 
-* ---- DUT ----
+* place the clock chain
 XDUT ckp ckn rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + p0 p1 p2 p3 p4 p5 p6 p7 clk run vdut 0 clkgen
-* logic clock-pin load on CLK: about ten flop clock pins (est. 20 fF with wire)
+
+* load CLK as ten flops
 CCLK clk 0 20f
 
-* ---- loads: the real core on the P lines ----
+* load lines with the core
 VCM rfc 0 0.5
 RSP rfc rfp 50
 RSN rfc rfn 50
 XCORE rfp rfn p0 p1 p2 p3 p4 p5 p6 p7 ifip ifin ifqp ifqn 0 core
+
+* add the ADC loads
 XCI1 ifip ifin sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XCI2 ifin ifip sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XCQ1 ifqp ifqn sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XCQ2 ifqn ifqp sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-* est. wire: 15 fF a line across the switch array (as in cattail) plus 3 fF detector tap
+
+* add est. wire and tap
 CW0 p0 0 18f
 CW1 p1 0 18f
 CW2 p2 0 18f
@@ -107,39 +96,48 @@ CW5 p5 0 18f
 CW6 p6 0 18f
 CW7 p7 0 18f
 
-* ---- probes ----
+* save lines and clock
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vdut) v(ckps)
 
-* ---- control ----
 .control
-* cases (windows) 0..5: phases; 6: stop; 7: runt. Runs 0..5 hold one window each, run 6
-* holds windows 6 and 7 (stop from the restart to 1 ns before the runt, about 24 ns). Vectors made here live in the constants plot and outlast the runs.
+* Make the case vectors before the first run, since they then live in the constants plot
+* and outlast the runs.
 let tck = 833.333e-12
 let nwin = 8
 let tev = vector(8)
 let twe = vector(8)
 let res = vector(8)
+
+* run the eight cases
 let irun = 0
 while irun < 7
   if irun < 6
+    * Release reset at six phases 139 ps apart, so that one lands within 70 ps of any critical
+    * instant, such as the CKB edge at which the retimer samples it.
     let trel = 6.1e-9 + irun*tck/6
     let thold = 1
     let tgap = 0
     let trunt = 1
     let arunt = 0
+
+    * watch 30 ns after release
     let tev[irun] = trel
     let twe[irun] = trel + 30e-9
     let tsim = twe[irun]
     let w0 = irun
     let w1 = irun
   else
-    * hold with CKP high (a quarter period after a CKP rise), 20 ns; the runt in the middle
-    * of a CKP low phase (0.78 of a period after a CKP rise, in clock time)
+    * hold CKP high 20 ns
     let trel = 6.1e-9
     let thold = 2e-9 + 26*tck + 0.25*tck
     let tgap = 20e-9
+
+    * Lift CKP to 0.6 vdd and drop CKN to 0.4 vdd mid-way through a CKP low phase, a partial
+    * edge that may clock one counter and not the other.
     let trunt = 2e-9 + 55*tck + 0.78*tck + tgap
     let arunt = 0.6
+
+    * set stop and runt windows
     let tev[6] = thold + tgap
     let twe[6] = trunt - 1e-9
     let tev[7] = trunt
@@ -148,6 +146,8 @@ while irun < 7
     let w0 = 6
     let w1 = 7
   end
+
+  * set the case and run
   alterparam trel = $&trel
   alterparam thold = $&thold
   alterparam tgap = $&tgap
@@ -155,17 +155,24 @@ while irun < 7
   alterparam arunt = $&arunt
   reset
   tran 10p $&tsim
+
+  * set the threshold
   let vh = 0.5*v(vdut)[length(v(vdut))-1]
+
+  * judge each window
   let w = w0
   while w <= w1
     let te = tev[w]
     let tend = twe[w]
-    * walk whole LO cycles from the first P0 rise after the event
+
+    * Walk whole LO cycles from the first P0 rise after the event, and keep where the last
+    * unbroken run of good cycles began.
     let ready = -1
     let ngood = 0
     let tnext = te
     let more = 1
     while more > 0
+      * find the cycle's P0 rise
       let t0 = -1
       meas tran t0 when v(p0)=$&vh rise=1 td=$&tnext
       if t0 < 0
@@ -174,14 +181,19 @@ while irun < 7
       if t0 > tend
         let more = 0
       end
+
+      * check each line in turn
       if more > 0
         let good = 1
         let tprev = t0
         foreach k 1 2 3 4 5 6 7 0
+          * name the previous line
           let kp = $k - 1
           if kp < 0
             let kp = 7
           end
+
+          * find each rise and fall
           let trk = -1
           let tfp = -1
           meas tran trk when v(p$k)=$&vh rise=1 td=$&tprev
@@ -194,23 +206,30 @@ while irun < 7
           if tfp < 0
             let good = 0
           end
-          * order: the next line rises 200..650 ps after this one
+
+          * check the rise spacing
           if trk - tprev < 200e-12
             let good = 0
           end
           if trk - tprev > 650e-12
             let good = 0
           end
-          * no overlap: this line falls before the next one rises
+
+          * fail an overlap
           if tfp > trk
             let good = 0
           end
+
+          * step to the next line
           let tprev = trk
         end
-        * a cycle whose closing P0 rise lies beyond the window is not counted
+
+        * drop cycles past the window
         if tprev > tend
           let more = 0
         end
+
+        * extend or restart the run
         if more > 0
           if good > 0
             if ready < 0
@@ -225,6 +244,8 @@ while irun < 7
         let tnext = t0 + 100e-12
       end
     end
+
+    * Give 1e6 ns, a failure, to a window whose last run of good cycles is shorter than three.
     if ready < 0
       let res[w] = 1e6
     else
@@ -238,6 +259,8 @@ while irun < 7
   end
   let irun = irun + 1
 end
+
+* print cases and the worst
 let r = res[0]
 echo ready_ph0_ns = $&r
 let r = res[1]
