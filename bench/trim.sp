@@ -52,11 +52,13 @@ XTC y 0 0 vdd vdd tapc sky130_fd_sc_hd__clkbuf_2
 XTM y 0 0 vdd vdd tapm sky130_fd_sc_hd__buf_1
 
 * save input and line
-.save v(a) v(y) v(vdd)
+.save v(a) v(y) v(p1) v(p2) v(vdd)
 
 .control
 * clear the delays
 let d = vector(16)
+let dstart = vector(16)
+let dend = vector(16)
 let ok = 1
 let code = 0
 
@@ -97,6 +99,22 @@ while code < 16
 
   * Average the rising and falling delays, since the trim moves both.
   let d[code] = 0.5*(dr + df)*1e12
+
+  * Time the pulse edges the line makes at the switch gates. Its rise starts a pulse
+  * through pgate's A input and its fall ends another through the B input, and the two
+  * paths turn the trim's slower edge into delay unlike.
+  let ds = -1
+  let de = -1
+  meas tran ds trig v(a) val=$&vh rise=1 td=4.2n targ v(p1) val=$&vh rise=1 td=4.2n
+  meas tran de trig v(a) val=$&vh fall=1 td=4.2n targ v(p2) val=$&vh fall=1 td=4.2n
+  if ds <= 0
+    let ok = 0
+  end
+  if de <= 0
+    let ok = 0
+  end
+  let dstart[code] = ds*1e12
+  let dend[code] = de*1e12
   let dc = d[code]
   echo dcode_ps_$&code = $&dc
 
@@ -113,6 +131,12 @@ let lsbmax = vecmax(steps)
 let range = d[15] - d[0]
 let lsb = range/15
 
+* Compare the ranges of the pulse start and end, since a trim that moves one more than
+* the other changes the sum of the widths and so the mean the search aims at.
+let range_start = dstart[15] - dstart[0]
+let range_end = dend[15] - dend[0]
+let edge_ratio = range_end/range_start
+
 * check every step is positive
 let mono = 1
 if lsbmin <= 0
@@ -128,6 +152,9 @@ else
   echo lsb_max_ps = $&lsbmax
   echo range_ps = $&range
   echo monotonic = $&mono
+  echo range_start_ps = $&range_start
+  echo range_end_ps = $&range_end
+  echo edge_ratio = $&edge_ratio
 end
 .endc
 .end

@@ -30,9 +30,11 @@ F_TONES = (30e6, 50e6)
 F_IF = 10e6
 A_HRR = 0.2
 
-# Plant a known skew, so that a calibration that does nothing cannot pass. A 2 x 2 um MIM on
-# line 3's trim node adds 14.8 ps (2.8 LSB) at mid-code at tt.
-PLANTED_SKEW = "XPLANT xdut.xclk.xb3.n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+# Plant a known skew, so that a calibration that does nothing cannot pass. One MIM on each
+# of line 3's trim nodes, each 2.4 trim units (about 15 ps, 2.4 LSB, at tt by bench trim's
+# LSB), delays both edges of the line alike.
+PLANTED_SKEW = ("XPLANT1 xdut.xclk.xb3.n1 0 sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63\n"
+                "XPLANT2 xdut.xclk.xb3.n2 0 sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63")
 
 # Timing residual budget after calibration (architecture, HRR3 split)
 RESIDUAL_RMS_PS = 3.0
@@ -112,7 +114,9 @@ BRF rfs 0 V = (time < {T_RECORDS:.6g}) ? 0 : (time < {t1:.6g}) ?
 
 .control
 set num_threads=1
-option klu bypass=1
+* Run without device bypass. Bypass left the detector's slow nodes stale and moved its
+* readings by up to 0.6 mV (4 ps of width) from decision to decision.
+option klu
 save {SAVE} {" ".join(f"v(t{i})" for i in range(32))}
 tran 10p {records_stop(T_RECORDS, 2):.6g}
 {measures}

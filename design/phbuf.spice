@@ -1,14 +1,25 @@
-* phbuf: line buffer of one LO phase with its edge trim. Inverter, trim node N (trim4 on
-* it), inverter; Y = A delayed. The first inverter sets the trim LSB (its drive against one
-* 4.5 fF unit: about 5 ps at tt); the second restores the edge and drives the line
-* (two pgate inputs and two tap cells, equal on every line).
+* phbuf: trimmed line buffer
 .subckt phbuf A Y T0 T1 T2 T3 VDD VSS
-* first inverter: n 1.5 um, p 6 um (rise and fall of N near equal, so the trim moves
-* both edges of the line alike)
-XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN1 N A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XT N T0 T1 T2 T3 VSS trim4
-* second inverter: p 4 um, n 2 um for about 20 fF of line load
-XP2 Y N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2 Y N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Split the trim over two inner nodes driven by equal inverters, N1 after the first and N2
+* after the second. Each edge of the line then passes one node pulled up by a pfet and one
+* pulled down by an nfet, so the trim moves both edges alike at every corner. With one node
+* the pfet-to-nfet strength ratio set the balance, 1.0 at tt and 1.29 at ss_cold.
+
+* first inverter: p 4.8 um, n 2.4 um for an LSB of about 5 ps at tt
+XP1 N1 A VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XN1 N1 A VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XT1 N1 T0 T1 T2 T3 VSS trim4
+
+* second inverter: the same as the first, for the balance
+XP2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XT2 N2 T0 T1 T2 T3 VSS trim4
+
+* third inverter: p 2 um, n 1 um, a light load on N2
+XP3 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XN3 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* line driver: p 4 um, n 2 um for about 20 fF of line load
+XP4 Y N3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN4 Y N3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends phbuf

@@ -134,6 +134,31 @@ dummies moved B's edges 11 ps against A's and the gaps by 6 to 10 ps, so the tru
 pulse gaps. Fix: the dummy widths (8.35 and 1.92 um on CK, a 0.5 um pfet on CKB) were set by a
 sweep of the CK and CKB dummies on bench pulses at tt.
 
+**The trim moved the end of a pulse 1.3 times as far as the start of another, so the search
+chased a moving mean (whole at tt, decision trace; bench trim).** A trim on line m moves the
+start of p_m and the end of p_(m+3). In a 330 ns decision trace of the whole circuit at tt, one
+code on line 3 moved p3's start by 4.9 ps and p6's end by 6.7 ps. Each code therefore changed the
+sum of the eight widths, so the mean the detector compares against drifted as the search went
+on, and along the forward chain each line had to make up 1.3 times its predecessor's change. The
+whole run of that version at tt (without device bypass) ended with codes 8 1 6 5 1 8 3 7, p7
+35 ps under the mean and a width rms of 16.2 ps. Bench trim, which now prints the ranges of the
+pulse start and end it makes through pgate's two inputs, gave 74.7 and 97.2 ps at tt (ratio
+1.30). Cause: each unit's nfet switch sat in series with the trim node, so it stopped conducting
+as the node rose past VDD - Vth and loaded the node's rising edge more than its falling one.
+Switching the caps' bottom plates to VSS instead reversed the ratio to 0.63, since the single
+node's two edges are then set by the pfet and nfet strengths, and balancing those gave 1.007 at
+tt but 1.29 at ss_cold. Fix: phbuf puts the trim on two inner nodes after equal inverters, so
+each edge of the line passes one node pulled up and one pulled down, and a third inverter's
+p-to-n ratio restores the line duty (pulse gaps 15.0 to 23.2 ps at tt against 15.6 to 23.9 before).
+trim4 has one switch and one MIM a bit, the MIM sides chosen for the kit's 0.15 um widening.
+Bench trim, start-to-end ratio: 1.013 at tt, 1.038 at ss_cold, 0.999 at ss_hot, 0.986 at
+ff_hot. LSB 6.26, 11.67, 10.52 and 3.86 ps: the ss_cold LSB misses the budget of 10 ps (the
+1 x 1 um unit is the kit's minimum MIM, and larger inverters load their own nodes, so the LSB
+went from 6.31 to 6.22 ps at tt for 20 % more drive). Bench pulses: gaps 4.1 to 17.9 ps at
+ss_cold, 40.5 to 52.5 ps at ss_hot (the known miss), 14.9 to 22.4 ps at ff_hot, edges as before
+(52.9 ps at tt, 69.7 ps at ss_cold), clkgen power 3.42 mW at tt against 3.22 mW. Bench startup:
+12.7 ns at tt, 13.0 ns at ss_cold. clkgen has 531 MOSFETs (555 before).
+
 ## detector
 
 **The integrator's reset carried ripple (bench ddet, tt).** With the hold switches closed during
@@ -319,6 +344,18 @@ MOSFETs (bench/mosfets.py: clkgen 555, core 48, detector 97, comparator 19, logi
 buffers 208).
 The whole CI rehearsal took 2,911 s (48.5 min) against the 60 min budget and the 30 min aim;
 the four whole runs set it.
+
+**Device bypass made the detector's readings in the whole circuit wander (decision trace, tt).**
+The trace above was run with `option klu bypass=1`, as bench whole was. The same 330 ns deck run
+without bypass, and once more with reltol 1e-4, gave readings that agree to 0.01 mV and lie on
+one straight line per line and exchange state: direct zero +3.1 ps and exchanged -2.3 ps on line
+3, direct zero +2.9 ps on line 6, gain 0.105 mV a ps direct and 0.103 exchanged. With bypass
+the same decisions read up to 0.6 mV (4 ps of width) off that line, which was the moving zero
+and the unequal gains reported above. Fix: bench whole runs without bypass, like the other
+benches; the run time did not grow (the trace took 6.7 min for 330 ns without bypass). The
+whole runs without bypass still did not converge (tt: CAL_OK 0, width rms 16.2 ps; ss_cold
+24.6, ss_hot 20.5, ff_hot 11.4 ps), for the reason in the clock-chain note on the trim's two
+edges.
 
 **Both whole runs at tt failed at the very end: the last record ended a few ps after the
 transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
