@@ -31,7 +31,7 @@ F_IF = 10e6
 A_HRR = 0.2
 
 # Plant a known skew, so that a calibration that does nothing cannot pass. One MIM on each
-# of line 3's trim nodes, each 2.4 trim units (about 15 ps, 2.4 LSB, at tt by bench trim's
+# of line 3's trim nodes, each 2.4 trim units (2.4 LSB, about 11 ps at tt by bench trim's
 # LSB), delays both edges of the line alike.
 PLANTED_SKEW = ("XPLANT1 xdut.xclk.xb3.n1 0 sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63\n"
                 "XPLANT2 xdut.xclk.xb3.n2 0 sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63")

@@ -149,15 +149,21 @@ Switching the caps' bottom plates to VSS instead reversed the ratio to 0.63, sin
 node's two edges are then set by the pfet and nfet strengths, and balancing those gave 1.007 at
 tt but 1.29 at ss_cold. Fix: phbuf puts the trim on two inner nodes after equal inverters, so
 each edge of the line passes one node pulled up and one pulled down, and a third inverter's
-p-to-n ratio restores the line duty (pulse gaps 15.0 to 23.2 ps at tt against 15.6 to 23.9 before).
+p-to-n ratio restores the line duty.
 trim4 has one switch and one MIM a bit, the MIM sides chosen for the kit's 0.15 um widening.
-Bench trim, start-to-end ratio: 1.013 at tt, 1.038 at ss_cold, 0.999 at ss_hot, 0.986 at
-ff_hot. LSB 6.26, 11.67, 10.52 and 3.86 ps: the ss_cold LSB misses the budget of 10 ps (the
-1 x 1 um unit is the kit's minimum MIM, and larger inverters load their own nodes, so the LSB
-went from 6.31 to 6.22 ps at tt for 20 % more drive). Bench pulses: gaps 4.1 to 17.9 ps at
-ss_cold, 40.5 to 52.5 ps at ss_hot (the known miss), 14.9 to 22.4 ps at ff_hot, edges as before
-(52.9 ps at tt, 69.7 ps at ss_cold), clkgen power 3.42 mW at tt against 3.22 mW. Bench startup:
-12.7 ns at tt, 13.0 ns at ss_cold. clkgen has 531 MOSFETs (555 before).
+With inverters of p 4.8 and n 2.4 um on the two nodes, bench trim gave a start-to-end ratio
+of 0.986 to 1.038 over the four corners but an LSB of 11.67 ps at ss_cold against the budget of
+10 ps (6.26 ps at tt). The 1 x 1 um unit is the kit's minimum MIM, so the drive sets the LSB:
+inverters of p 6.4 and n 3.2 um give, at tt, ss_cold, ss_hot and ff_hot, an LSB of 4.75, 8.76,
+7.92 and 3.01 ps and a start-to-end ratio of 0.983, 1.008, 0.983 and 0.954 (bench trim). The LSB
+spreads by 2.9 times from ss_cold to ff_hot, more than the budget's 10 to 3.6 ps allows, and
+the ff_hot end is the one missed: the range there is 45 ps, still wider than the 30 ps of
+trimmable skew budgeted. A unit of nfet gate capacitance instead of MIM gave 4.0 to 4.8 ps over
+the corners but moved the pulse end 1.14 to 1.21 times the start, and was dropped. Bench pulses:
+gaps 16.7 to 25.0 ps at tt, 9.2 to 23.5 ps at ss_cold, 41.3 to 53.4 ps at ss_hot (the known
+miss), 14.9 to 22.5 ps at ff_hot; edges 53.3 ps at tt and 69.6 ps at ss_cold as before;
+clkgen power 3.50 mW at tt against 3.22 mW. Bench startup: 12.7 ns at tt (with the smaller
+inverters), 13.0 ns at ss_cold. clkgen has 531 MOSFETs (555 before).
 
 ## detector
 
