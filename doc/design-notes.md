@@ -363,6 +363,24 @@ whole runs without bypass still did not converge (tt: CAL_OK 0, width rms 16.2 p
 24.6, ss_hot 20.5, ff_hot 11.4 ps), for the reason in the clock-chain note on the trim's two
 edges.
 
+**With the balanced trim the search converges at tt and leaves the trim's quantization at the
+slow corners (whole at every corner, `signoff sim` on commit e878338).** tt: CAL_OK 1, codes
+8 9 8 6 7 9 7 9, widths 389.4 to 396.1 ps (rms 2.22 ps), HRR3 46.2 dB with the searched codes
+against 42.0 dB at the reset codes (bench hrr), sideband 72.9 dB, 4.39 mW after DONE. ss_cold:
+CAL_OK 1, rms 3.63 ps, HRR3 38.9 dB. ss_hot: CAL_OK 1, rms 3.45 ps, HRR3 39.4 dB. ff_hot:
+CAL_OK 0, rms 4.94 ps, HRR3 55.6 dB. The width at vdd/2, at 0.5 V and the pulse area agree within
+0.2 ps on every line at tt, ss_cold and ff_hot, so the widths are what the detector sees. At
+ss_cold the eight residuals are -4.3, +3.8, -3.7, +2.4, -4.3, +5.0, -1.3 and +2.4 ps, close to
+half the LSB of 8.76 ps there, the trim's resolution (at the reset codes, bench pulses at
+ss_cold without the planted skew, the even pulses are about 14 ps narrower than the odd ones, so
+most lines need a correction). The sum rule then gives p7 the others' rounding. At ff_hot the LSB is 3.0 ps
+and the residuals are not rounding: lines 1 and 3 end 6.7 and 5.8 ps wide and p7 10.6 ps
+narrow, which the final p7 test reports as CAL_OK 0. Bench ddet's unmet ff_hot figures (common
+residual -0.21 LSB of the old 3.9 ps LSB, the comparator's memory) are the likely cause; not
+traced yet. Run times on one thread, four whole runs side by side on the eight cores: 28.6 min
+at tt, 25.6, 25.2 and 32.2 min at ss_cold, ss_hot and ff_hot, for 1,313 ns simulated and 903
+MOSFETs.
+
 **Both whole runs at tt failed at the very end: the last record ended a few ps after the
 transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
 and the record starts at the first time point at which node seg takes its index, a few ps after
