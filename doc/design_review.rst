@@ -47,7 +47,12 @@ on the schematic and name their run under "Runs" below.
      - The trim range and LSB did not add up over corners.
      - high
      - Four bits, LSB at least 3.6 ps at ff_hot, about 5 ps at tt, at most 10 ps at ss_cold.
-     - Bench trim prints LSB, range and monotonicity at every corner: LSB 5.30 ps, range 79.4 ps, monotonic at tt on the first cut (run E); the other corners not run on this version.
+     - Bench trim prints LSB, range, monotonicity and the ranges of the pulse start and end
+       at every corner: LSB 4.75, 8.76, 7.92 and 3.01 ps at tt, ss_cold, ss_hot and ff_hot,
+       monotonic, start-to-end ratio 0.95 to 1.01 (run E). Open at ff_hot (LSB against 3.6 ps,
+       ``signoff/pending``, trim_lsb). The first cut's trim moved a pulse's end 1.3 times as far
+       as another's start, so the search aimed at a drifting mean; phbuf now trims two inner
+       nodes of opposite edges (doc/design-notes.md, clock chain).
    * - R6
      - The comparator offset budget held only at nominal.
      - medium
@@ -85,7 +90,11 @@ on the schematic and name their run under "Runs" below.
      - The windowed detector: DC-exact averagers, a difference integrated over exactly
        N LO periods from a fixed phase of the selected line, exchanged windows half a period
        later.
-     - Bench ddet at tt, ss_cold and ff_hot, and whole at every corner: open: the residuals meet their budgets at tt and ss_cold but not at ff_hot (run B), and whole ends with CAL_OK 0 at tt, ss_cold and ss_hot and with 5.3 ps rms at ff_hot (run A).
+     - Bench ddet at tt, ss_cold and ff_hot, and whole at every corner: the residuals meet
+       their budgets at tt and ss_cold but not at ff_hot (run B). whole at tt: CAL_OK 1, widths
+       2.22 ps rms, HRR3 46.2 dB; ss_cold and ss_hot: CAL_OK 1 with 3.63 and 3.45 ps rms (the
+       trim's rounding); ff_hot: CAL_OK 0, 4.94 ps rms (run A). Open at ss_cold, ss_hot and
+       ff_hot.
    * - V1
      - The fundamental ripple folded into the step-1 offset had no range budget.
      - medium
@@ -107,7 +116,8 @@ on the schematic and name their run under "Runs" below.
      - medium
      - Eight LO cycles a decision, whole at most 1.2 us simulated and 30 min on one thread,
        1,150 MOSFETs.
-     - ``bench/mosfets.py`` and whole's run time: 927 MOSFETs, 1,313 ns simulated, 44.5 min at tt on one thread beside the CI run (run A). Open on the simulated time and the run time.
+     - ``bench/mosfets.py`` and whole's run time: 903 MOSFETs, 1,313 ns simulated (run A),
+       26.9 min on one thread at tt on an idle machine (run F). Open on the simulated time.
    * - V5
      - CMP could be read before the comparator decided at ss_cold.
      - high
@@ -133,10 +143,10 @@ on the schematic and name their run under "Runs" below.
    * - C1
      - With the calibration doing nothing, whole would still pass every row.
      - high
-     - whole plants 14.8 ps on line 3 and prints the calibrated figures only for CAL_OK 1 and
-       widths within 3 ps rms.
-     - whole withheld them at every corner (run A). A dead-comparator fault is not built yet
-       (``signoff/pending``, faults).
+     - whole plants 2.4 LSB (about 11 ps at tt) on line 3 and prints the calibrated figures
+       only for CAL_OK 1 and widths within 3 ps rms.
+     - whole printed them at tt and withheld them at ss_cold, ss_hot and ff_hot (run A). A
+       dead-comparator fault is not built yet (``signoff/pending``, faults).
    * - C2
      - The logic could read the previous comparator decision.
      - high
@@ -154,4 +164,6 @@ Runs
 - Run C: ``make sweep-cload``, recorded in ``doc/sweeps/cload.txt``.
 - Run D: the first cut's whole runs and the 450 ns decision trace (``doc/design-notes.md``,
   whole-circuit bench).
-- Run E: ``signoff sim signoff/cattail.toml trim --corner tt`` on the first cut.
+- Run E: ``signoff sim signoff/cattail.toml trim --corner C`` at the four corners on this
+  version.
+- Run F: ``signoff sim signoff/cattail.toml whole --corner tt`` alone on the machine.

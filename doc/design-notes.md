@@ -379,7 +379,8 @@ narrow, which the final p7 test reports as CAL_OK 0. Bench ddet's unmet ff_hot f
 residual -0.21 LSB of the old 3.9 ps LSB, the comparator's memory) are the likely cause; not
 traced yet. Run times on one thread, four whole runs side by side on the eight cores: 28.6 min
 at tt, 25.6, 25.2 and 32.2 min at ss_cold, ss_hot and ff_hot, for 1,313 ns simulated and 903
-MOSFETs.
+MOSFETs. Alone on the machine the run at tt took 26.9 min with the same figures, so the bench's
+time-out is 54 min.
 
 **Both whole runs at tt failed at the very end: the last record ended a few ps after the
 transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
