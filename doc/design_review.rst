@@ -31,7 +31,7 @@ on the schematic and name their run under "Runs" below.
        The +0.1 V node budget is not met (see status), and no further fix was made because
        IM3 holds with a wide margin.
      - Bench im3 prints node_min_v beside im3_dbc. Open, listed in ``signoff/pending``
-       (branch_node): lowest live node +0.027 to +0.046 V at the four corners against +0.1 V, IM3 -70.9 dBc at worst (run A).
+       (branch_node): lowest live node +0.035 to +0.055 V at the four corners against +0.1 V, IM3 -70.7 dBc at worst (run A).
    * - R3
      - The output conductance changed from slot to slot, so the IF pole set an HRR3 floor.
      - high
@@ -71,7 +71,7 @@ on the schematic and name their run under "Runs" below.
      - high
      - Keepers, a two-stage retimer, an order monitor, and counter B as two follower latches
        of A.
-     - Bench startup: six release phases, a 20 ns stopped clock and a runt edge: ready in 12.5 to 12.9 ns at the four corners (run A). Met. The order monitor's re-reset path is not exercised by any case.
+     - Bench startup: six release phases, a 20 ns stopped clock and a runt edge: ready in 12.6 to 13.0 ns at the four corners (run A). Met. The order monitor's re-reset path is not exercised by any case.
    * - R9
      - CMP changed inside the logic's sampling window, so capture flops went metastable.
      - high
@@ -83,7 +83,7 @@ on the schematic and name their run under "Runs" below.
      - The CI budget was above the specification's aim.
      - medium
      - Cheaper whole circuit, one record a small-signal bench.
-     - ``.ci/run`` wall time: 2,911 s (run A) against the 60 min budget and the 30 min aim. Open against the aim.
+     - ``.ci/run`` wall time: 1,940 s (run A) against the 60 min budget and the 30 min aim. Open against the aim by 2.3 min.
    * - R11
      - A strobed RC detector cannot both settle and reject the ripple in time.
      - high
@@ -157,11 +157,13 @@ on the schematic and name their run under "Runs" below.
 Runs
 ----
 
-- Run A: ``.ci/run`` on a fresh clone at commit 470bc27, which runs ``signoff run`` on
-  ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both, 2,911 s).
+- Run A: ``.ci/run`` on a fresh clone at commit 54e67fe with an empty HOME, which runs
+  ``signoff run`` on ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both,
+  1,940 s).
 - Run B: ``signoff sim signoff/cattail.toml ddet --corner C`` and ``... cmp --corner C`` at tt,
   ss_cold and ff_hot on the detector of this version.
-- Run C: ``make sweep-cload``, recorded in ``doc/sweeps/cload.txt``.
+- Run C: ``make sweep-cload``, recorded in ``doc/sweeps/cload.txt``, on the clock chain before the
+  trim moved to two nodes (not run again since).
 - Run D: the first cut's whole runs and the 450 ns decision trace (``doc/design-notes.md``,
   whole-circuit bench).
 - Run E: ``signoff sim signoff/cattail.toml trim --corner C`` at the four corners on this

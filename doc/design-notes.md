@@ -376,11 +376,13 @@ ss_cold without the planted skew, the even pulses are about 14 ps narrower than 
 most lines need a correction). The sum rule then gives p7 the others' rounding. At ff_hot the LSB is 3.0 ps
 and the residuals are not rounding: lines 1 and 3 end 6.7 and 5.8 ps wide and p7 10.6 ps
 narrow, which the final p7 test reports as CAL_OK 0. Bench ddet's unmet ff_hot figures (common
-residual -0.21 LSB of the old 3.9 ps LSB, the comparator's memory) are the likely cause; not
+residual -0.21 LSB of the bench's 5 ps LSB, the comparator's memory) are the likely cause; not
 traced yet. Run times on one thread, four whole runs side by side on the eight cores: 28.6 min
 at tt, 25.6, 25.2 and 32.2 min at ss_cold, ss_hot and ff_hot, for 1,313 ns simulated and 903
 MOSFETs. Alone on the machine the run at tt took 26.9 min with the same figures, so the bench's
-time-out is 54 min.
+time-out is 54 min. The CI rehearsal on this version (`.ci/run` on a fresh clone at commit
+54e67fe with an empty HOME) gave the same whole figures at every corner and took 1,940 s
+(32.3 min) against the 60 min budget and the 30 min aim; the four whole runs set it.
 
 **Both whole runs at tt failed at the very end: the last record ended a few ps after the
 transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
