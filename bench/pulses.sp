@@ -239,7 +239,10 @@ end
 * Print failing figures after any failure, so that a broken run never passes.
 if ok = 0
   echo "pulses: a line did not start, fell out of order or a measure found nothing"
+  let wmin = 0
+  let wmax = 1e3
   let gmin = -1e3
+  let gmax = 1e3
   let gvmin = -1e3
   let edge = 1e3
   let pw = 1e3

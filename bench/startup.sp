@@ -103,7 +103,6 @@ CW7 p7 0 18f
 * Make the case vectors before the first run, since they then live in the constants plot
 * and outlast the runs.
 let tck = 833.333e-12
-let nwin = 8
 let tev = vector(8)
 let twe = vector(8)
 let res = vector(8)
@@ -169,6 +168,7 @@ while irun < 7
     * unbroken run of good cycles began.
     let ready = -1
     let ngood = 0
+    let tlast = -1
     let tnext = te
     let more = 1
     while more > 0
@@ -236,6 +236,7 @@ while irun < 7
               let ready = t0
             end
             let ngood = ngood + 1
+            let tlast = t0
           else
             let ready = -1
             let ngood = 0
@@ -245,7 +246,9 @@ while irun < 7
       end
     end
 
-    * Give 1e6 ns, a failure, to a window whose last run of good cycles is shorter than three.
+    * Give 1e6 ns, a failure, to a window whose last run of good cycles is shorter than three
+    * or stops more than two LO cycles before the window's end, so that a clock that stops
+    * after a good start fails.
     if ready < 0
       let res[w] = 1e6
     else
@@ -253,6 +256,9 @@ while irun < 7
         let res[w] = 1e6
       else
         let res[w] = (ready - te)*1e9
+      end
+      if tlast < tend - 8*tck
+        let res[w] = 1e6
       end
     end
     let w = w + 1

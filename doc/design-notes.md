@@ -165,6 +165,13 @@ miss), 14.9 to 22.5 ps at ff_hot; edges 53.3 ps at tt and 69.6 ps at ss_cold as 
 clkgen power 3.50 mW at tt against 3.22 mW. Bench startup: 12.7 ns at tt (with the smaller
 inverters), 13.0 ns at ss_cold. clkgen has 531 MOSFETs (555 before).
 
+**Bench startup passed a clock that stopped after three good cycles.** The walk ended at the
+first missing P0 rise and kept the run of good cycles before it. Fix: a window whose last good
+cycle starts more than two LO cycles before the window's end fails (1e6 ns). Bench startup at tt
+and ss_cold gave the same ready times as before (12.71 and 12.99 ns); no case with a stopping
+clock has been run against the new check. Bench pulses now also prints failing widths and
+largest gap when a line does not start or a measure finds nothing.
+
 ## detector
 
 **The integrator's reset carried ripple (bench ddet, tt).** With the hold switches closed during
