@@ -83,7 +83,7 @@ on the schematic and name their run under "Runs" below.
      - The CI budget was above the specification's aim.
      - medium
      - Cheaper whole circuit, one record a small-signal bench.
-     - ``.ci/run`` wall time: 1,940 s (run A) against the 60 min budget and the 30 min aim. Open against the aim by 2.3 min.
+     - ``.ci/run`` wall time: 2,372 s (run A) against the 60 min budget and the 30 min aim. Open against the aim.
    * - R11
      - A strobed RC detector cannot both settle and reject the ripple in time.
      - high
@@ -157,8 +157,9 @@ on the schematic and name their run under "Runs" below.
 Runs
 ----
 
-- Run A: ``.ci/run`` on a fresh clone at commit 54e67fe with an empty HOME, which runs
+- Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs
   ``signoff run`` on ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both,
+  2,372 s; an earlier rehearsal of the same circuit at commit 54e67fe gave the same figures in
   1,940 s).
 - Run B: ``signoff sim signoff/cattail.toml ddet --corner C`` and ``... cmp --corner C`` at tt,
   ss_cold and ff_hot on the detector of this version.

@@ -28,7 +28,7 @@ from a windowed duty-cycle detector and a StrongARM comparator.
 ## Results
 
 These figures are on the schematic (no layout yet), from one `signoff run` of each
-configuration in a CI rehearsal (`.ci/run` on a fresh clone at commit 54e67fe, 1,940 s), unless
+configuration in a CI rehearsal (`.ci/run` on a fresh clone at commit 7d49981, 2,372 s), unless
 a row names another run. Every row not met, and every part not built, stands in
 `signoff/pending`, which CI prints.
 

@@ -389,7 +389,9 @@ at tt, 25.6, 25.2 and 32.2 min at ss_cold, ss_hot and ff_hot, for 1,313 ns simul
 MOSFETs. Alone on the machine the run at tt took 26.9 min with the same figures, so the bench's
 time-out is 54 min. The CI rehearsal on this version (`.ci/run` on a fresh clone at commit
 54e67fe with an empty HOME) gave the same whole figures at every corner and took 1,940 s
-(32.3 min) against the 60 min budget and the 30 min aim; the four whole runs set it.
+(32.3 min) against the 60 min budget and the 30 min aim; the four whole runs set it. A second
+rehearsal at commit 7d49981, after the startup bench's new check, gave the same figures in
+2,372 s.
 
 **Both whole runs at tt failed at the very end: the last record ended a few ps after the
 transient (bench whole).** Cause: each deck stopped exactly where its last 100 ns record ends,
