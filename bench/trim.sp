@@ -51,7 +51,7 @@ VOT ot 0 {vdd}
 XTC y 0 0 vdd vdd tapc sky130_fd_sc_hd__clkbuf_2
 XTM y 0 0 vdd vdd tapm sky130_fd_sc_hd__buf_1
 
-* save input and line
+* save input, line and pulse gates
 .save v(a) v(y) v(p1) v(p2) v(vdd)
 
 .control

@@ -15,7 +15,7 @@ XP2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.3
 XN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XT2 N2 T0 T1 T2 T3 VSS trim4
 
-* third inverter: p 2 um, n 1 um, a light load on N2
+* third inverter: p 2.4 um, n 0.8 um, skewed so that the line duty gives pulse gaps of 16.7 to 25.0 ps at tt
 XP3 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XN3 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
