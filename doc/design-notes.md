@@ -40,6 +40,20 @@ of 0.1 V was meant for the turn-off kick, which takes a node to -0.09 V at most 
 (feedthrough_min_v). Meeting the budget needs a node fraction near 0.3, about 1 dB more
 conversion loss.
 
+**HRR3 with ideal pulses stayed at 42 dB when the resistors moved to the widths that Magic draws (scratch
+hrr, tt).** Magic's generator draws res_high_po only at the kit's characterised widths, so type a
+moved from w = 0.5 to 0.69 um and type b from 1.0 to 1.41 um (the kit's width-named cells
+res_high_po_0p69 and _1p41), with lengths re-sized for the same resistances at tt (R1a 27.7 k,
+Rw_a 7.69 k, R1b 8.80 k, Rw_b 5.87 k; a DC bench gave them within 0.2 %). Cause: the width-named
+models put a body capacitance on each end that is mostly sidewall, so the cap per ohm no longer
+grows as the square of the width. A b node gets 9.5 fF from its two resistors and an a node
+7.2 fF, a ratio of 1.31 where the node resistances need 1.71 for equal node time constants.
+A scratch bench of the core alone with ideal 12.5 % pulses gave HRR3 41.9 dB, and 50.6, 64.5,
+60.5, 53.5 and 47.0 dB with 2, 3, 3.5, 4 and 5 fF added to every b node. Fix: one MIM of
+w = l = 1.12 um (about 3 fF) from each b node to VSS. Same scratch bench: 66.6 dB at tt; with
+3.5 fF it gave 59.5, 59.3 and 58.1 dB at ss_cold, ss_hot and ff_hot. The drawn core's wiring
+adds to both node types, so the MIM side is the knob to retune on the extracted core.
+
 ## mixer benches
 
 **The small-signal benches took 27 minutes of CI, hrr alone 13.8 min at tt for three records.**
