@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := signoff/cattail.toml signoff/core.toml
 
-.PHONY: test deps whole signoff rtl sweep-corners sweep-cload clean
+.PHONY: test deps whole signoff rtl sweep-corners sweep-cload sweep-crossings clean
 
 # install the pinned Python packages once
 deps: build/.deps
@@ -51,6 +51,23 @@ sweep-cload:
 	  echo "sweep-cload: hrr at $$c" >&2; \
 	  $(SIGNOFF) sim signoff/cattail.toml hrr --corner $$c --at cload=1,2 2>&1 | grep -v '^Not a sign-off' ; \
 	done | tee doc/sweeps/cload.txt
+
+# each block's short benches at the crossing corners of signoff/crossings.toml, outside CI
+# Run with make -j3: each corner is its own target.
+CROSSINGS := ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := hrr conv ifbw im3 startup pulses trim ddet cmp
+
+sweep-crossings: $(foreach c,$(CROSSINGS),build/sweeps/crossings-$(c).txt)
+	mkdir -p doc/sweeps
+	echo "# made by make sweep-crossings (signoff sim signoff/crossings.toml BENCH --corner C)" > doc/sweeps/crossings.txt
+	cat $^ >> doc/sweeps/crossings.txt
+
+build/sweeps/crossings-%.txt:
+	mkdir -p build/sweeps
+	for b in $(CROSSING_BENCHES); do \
+	  echo "sweep-crossings: $$b at $*" >&2; \
+	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $* --out build/sweeps/run-$* 2>&1 | grep -v '^Not a sign-off' ; \
+	done > $@
 
 clean:
 	rm -rf build

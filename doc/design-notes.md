@@ -250,6 +250,17 @@ ratio is below 1 (budget 4, not met). A window of three periods was better (0.74
 tt) but took 125 MOSFETs. At ff_hot the comparator's memory (about 0.2 mV, bench cmp) is as large
 as half an LSB, and bench cmp's falling decision fails there.
 
+**The comparator remembered its last decision (bench cmp: hysteresis 0.21 mV at ff_hot, where
+the falling decision failed, and -0.49 mV at ss_hot).** Two causes. The output latch's set and
+clear nfets hung directly on XH and YH, so the one that discharged the latch's high side coupled
+back into its own gate, and which side that was depended on the last decision. The reset nfets
+of 1 um did not clear DP, DQ, XH and YH in the strobe's 1.4 ns low time at ss_hot. Fix: two
+inverters buffer XH and YH to the latch, and the reset nfets are 4 um. Bench cmp then gave a
+hysteresis of one ramp step (0.1 mV, the bench's resolution) at tt, ss_cold, ss_hot and ff_hot,
+offsets under 0.001 mV, and decisions in 835, 1673, 1208 and 589 ps (709 and 1523 ps at tt and
+ss_cold before). Bench ddet's figures did not move, since it reads X - Y ahead of the
+comparator.
+
 ## calibration logic
 
 **Setup at the slow corner missed by 7.7 ns (flow, first cut).** Registering both outcomes of
