@@ -235,9 +235,11 @@ the kickback drove X and Y to about 0 V and ss_cold failed to resolve, so they s
 **The common residual moved with the corner after the resistor fix (tt -0.007, ss_cold +0.16
 LSB).** Cause: a w = 0.5 um switch per mean leg does not match a w = 4 um switch carrying eight
 legs, since narrow and wide devices differ in on-resistance. Fix, at tt and ss_cold only: widths
-w = 5 and 0.625 um give -0.06 and +0.04 LSB; ff_hot stays at -0.21 LSB (open). A matched
-w = 0.625 um switch per leg in every line path would fix it at every corner for 56 more MOSFETs,
-over the detector's budget of 120.
+w = 5 and 0.625 um give -0.06 and +0.04 LSB; ff_hot stays at -0.21 LSB (open). A trial
+with a w = 0.625 um switch per leg in every line path (64 switches, each leg then the same as a
+leg of the mean) gave -0.13, -0.21 and -0.07 LSB at tt, ff_hot and ss_cold, and one w = 5 um
+switch of eight fingers gave -0.13, -0.22 and -0.05 LSB: the switches do not cause the ff_hot
+residual, and neither trial was kept.
 
 **The second cut trades settling time and the noise ratio (bench ddet).** A window of two LO
 periods with SETTLE = 3 meets the common residual (-0.06 and +0.04 LSB at tt and ss_cold), the
