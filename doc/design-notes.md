@@ -239,7 +239,12 @@ w = 5 and 0.625 um give -0.06 and +0.04 LSB; ff_hot stays at -0.21 LSB (open). A
 with a w = 0.625 um switch per leg in every line path (64 switches, each leg then the same as a
 leg of the mean) gave -0.13, -0.21 and -0.07 LSB at tt, ff_hot and ss_cold, and one w = 5 um
 switch of eight fingers gave -0.13, -0.22 and -0.05 LSB: the switches do not cause the ff_hot
-residual, and neither trial was kept.
+residual, and neither trial was kept. The residual follows the averagers' filtering instead:
+with every averager capacitor 1.3 times larger, the ff_hot residual fell from -0.22 to -0.14 LSB
+(bench ddet), as the second harmonic of the selected line's ripple, which the exchange cannot
+separate from the signal, is filtered by two poles. It also lengthened the code-step settling at
+ff_hot from 5.4 to 7.1 ns, and meeting 0.1 LSB needs about 1.6 times the capacitance, which
+needs a longer SETTLE and a longer calibration (calibration_time in signoff/pending); not kept.
 
 **The second cut trades settling time and the noise ratio (bench ddet).** A window of two LO
 periods with SETTLE = 3 meets the common residual (-0.06 and +0.04 LSB at tt and ss_cold), the
