@@ -2,9 +2,11 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/cattail.toml signoff/core.toml
 
-.PHONY: test deps whole signoff rtl sweep-corners sweep-cload sweep-crossings clean
+.PHONY: test deps whole signoff layout rtl sweep-corners sweep-cload sweep-crossings clean
 
 # install the pinned Python packages once
 deps: build/.deps
@@ -21,8 +23,14 @@ test: build/.deps
 whole:
 	$(SIGNOFF) sim signoff/cattail.toml whole --corner tt --samples 0
 
+# the drawn switching core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
 # every check of every configuration
-signoff:
+signoff: layout
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$c"; \
 	  $(SIGNOFF) run $$c || status=1; \

@@ -25,14 +25,6 @@ VP7 p7 0 0
 * ---- the core
 XDUT rfp rfn p0 p1 p2 p3 p4 p5 p6 p7 ifip ifin ifqp ifqn vss core
 
-* ---- estimated wire loads of the schematic, as in design/cattail.spice
-CWRP rfp 0 20f
-CWRN rfn 0 20f
-CWIP ifip 0 10f
-CWIN ifin 0 10f
-CWQP ifqp 0 10f
-CWQN ifqn 0 10f
-
 * ---- ADC loads: 0.15 pF differential per pair, two MIMs in anti-parallel
 XCI1 ifip ifin sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XCI2 ifin ifip sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1

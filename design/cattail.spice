@@ -16,21 +16,16 @@ Xdet P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + REF0 REF1 REF2 REF3 REF4 REF5 REF6 REF7 CHOP STRB EN X Y STB VDD VSS ddet
 Xcmp X Y STB CMP VDD VSS sarcmp
 
-* est. wire: pulse lines across the switch array to the detector
-CW0 P0 VSS 15f
-CW1 P1 VSS 15f
-CW2 P2 VSS 15f
-CW3 P3 VSS 15f
-CW4 P4 VSS 15f
-CW5 P5 VSS 15f
-CW6 P6 VSS 15f
-CW7 P7 VSS 15f
-
-* est. wire: RF feed to the 32 branch heads, IF outputs to the ADC inputs
-CWRP RFP VSS 20f
-CWRN RFN VSS 20f
-CWIP IFIP VSS 10f
-CWIN IFIN VSS 10f
-CWQP IFQP VSS 10f
-CWQN IFQN VSS 10f
+* est. wire: pulse lines from the core's left edge to the detector
+* The detector is not drawn yet: take a 40 um run of the core's shielded metal3 bus, at the
+* 0.19 fF/um that Magic extracts for a bus line inside the core. The lines inside the core come
+* with its extracted netlist.
+CW0 P0 VSS 8f
+CW1 P1 VSS 8f
+CW2 P2 VSS 8f
+CW3 P3 VSS 8f
+CW4 P4 VSS 8f
+CW5 P5 VSS 8f
+CW6 P6 VSS 8f
+CW7 P7 VSS 8f
 .ends cattail

@@ -54,6 +54,43 @@ w = l = 1.12 um (about 3 fF) from each b node to VSS. Same scratch bench: 66.6 d
 3.5 fF it gave 59.5, 59.3 and 58.1 dB at ss_cold, ss_hot and ff_hot. The drawn core's wiring
 adds to both node types, so the MIM side is the knob to retune on the extracted core.
 
+**HRR3 at the reset codes fell from 42.1 to 33.7 dB with the balanced core (bench hrr, tt,
+schematic).** With ideal pulses the balanced core gives 66.6 dB, so the core is not the cause.
+The reset-code figure is set by the clock chain's untrimmed timing: in bench pulses at tt,
+counter B's lines rise about 8 ps and fall about 3.5 ps early against counter A's (4.2 ps of it
+from the 49.5 % input duty), so odd pulses start early and even ones end early. The first cut's
+core read 42 dB because its unbalanced node time constants happened to cancel part of that
+error. HRR5 at the reset codes is 37.0, 35.7, 35.8 and 39.1 dB at tt, ss_cold, ss_hot and
+ff_hot, within the row's 34 dB but short of the architecture's 40 dB target. Not fixed: the
+calibration removes the width error, and the B lines' rise-fall difference of about 4.8 ps
+against the A lines is a line-duty difference the widths cannot see (budget 1.5 ps sigma).
+
+## core layout
+
+**The first DRC run found 50 via2, 16 metal3 and 128 metal4 errors.** Cause: via landing pads
+were the cut plus the minimum enclosure only, and the MIM contact's metal4 was the size of the
+contact. Fix: via2 pads 0.38 um, via3 pads 0.5 um, metal4 0.1 um beyond the MIM contact.
+
+**The outer pulse lines carried 0.4 fF more than the inner ones (0.9 %).** Cause: beyond the
+outer shields they saw other neighbours. Fix: one grounded line beyond each end of the bus;
+spread 0.24 to 0.25 fF (0.5 %).
+
+**RFN carried 1.8 fF more than RFP.** Cause: the guard ring ran 0.8 um from RFN. Fix: grounded
+lines on both sides of the RF pair; the two differ by 0.3 fF.
+
+**Each pulse line carried 51.6 fF of wiring.** Cause: shields 0.3 um from the lines. Fix: 0.6 um
+gaps, 46.4 fF, three times the 15 fF estimated for the whole run before the core was drawn.
+The edges at the switch gates slow from 53 to 73 ps (rise) at tt under that load.
+
+**HRR3 with ideal pulses was 51.7 dB on the extracted core with the 1.12 um balance MIM.** Cause:
+the wiring adds to both node types, not in the ratio of the node resistances. Fix: the MIM side
+swept on the extracted netlist, best at 1.25 um (62.1 dB), in the script and the schematic.
+
+**The wanted-over-image ratio fell to 59.4 dB on the extracted core (128 dB on the schematic).**
+Cause: 0.31 to 0.46 fF between neighbouring branch heads; the same netlist with that coupling
+moved to ground gave 98 dB. Fix: grounded metal1 strips between branches, 0.18 to 0.33 fF and
+62.2 dB. The rest couples through the resistor heads below metal1 and the MIM top-plate wiring.
+
 ## mixer benches
 
 **The small-signal benches took 27 minutes of CI, hrr alone 13.8 min at tt for three records.**
