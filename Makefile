@@ -6,7 +6,7 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/cattail.toml signoff/core.toml
 
-.PHONY: test deps whole signoff layout rtl sweep-corners sweep-cload sweep-crossings clean
+.PHONY: test deps whole signoff layout rtl sweep-corners sweep-cload sweep-crossings sweep-mismatch clean
 
 # install the pinned Python packages once
 deps: build/.deps
@@ -76,6 +76,15 @@ build/sweeps/crossings-%.txt:
 	  echo "sweep-crossings: $$b at $*" >&2; \
 	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $* --out build/sweeps/run-$* 2>&1 | grep -v '^Not a sign-off' ; \
 	done > $@
+
+# Bench whole, the full transistor calibration, and the trim search on the same 20 mismatch
+# samples at 1.62 V, recorded side by side in doc/sweeps/. Both carry whole's planted skew
+# (plant=1), so that their codes compare line by line. It takes hours: not part of CI.
+sweep-mismatch:
+	mkdir -p doc/sweeps
+	-$(SIGNOFF) sim signoff/cattail.toml mismatch whole --corner tt --samples 20 \
+	  --at vdd=1.62 --at plant=1 -j 2
+	$(PYTHON) bench/sweep_mismatch.py make sweep-mismatch
 
 clean:
 	rm -rf build

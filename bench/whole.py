@@ -30,11 +30,14 @@ F_TONES = (30e6, 50e6)
 F_IF = 10e6
 A_HRR = 0.2
 
-# Plant a known skew, so that a calibration that does nothing cannot pass. One MIM on each
-# of line 3's trim nodes, each 2.4 trim units (2.4 LSB, about 11 ps at tt by bench trim's
-# LSB), delays both edges of the line alike.
-PLANTED_SKEW = ("XPLANT1 xdut.xclk.xb3.n1 0 sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63\n"
-                "XPLANT2 xdut.xclk.xb3.n2 0 sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63")
+# Plant a known skew, so that a calibration that does nothing cannot pass. One nfet varactor on
+# each of line 3's trim nodes, like a trim unit always on, delays both edges of the line alike
+# by 2.6 to 3.4 LSB (13.7 ps at tt, 19.6 at ss_cold, 19.0 at ss_hot, 11.5 at ff_hot, bench trim's
+# deck with the two added).
+PLANTED_SKEW = ("XPLANT1 0 xdut.xclk.xb3.n1 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=0.4 "
+                "ad=0.261 as=0.261 pd=2.38 ps=2.38\n"
+                "XPLANT2 0 xdut.xclk.xb3.n2 0 0 sky130_fd_pr__nfet_01v8 w=0.9 l=0.4 "
+                "ad=0.261 as=0.261 pd=2.38 ps=2.38")
 
 # Timing residual budget after calibration (architecture, HRR3 split)
 RESIDUAL_RMS_PS = 3.0

@@ -1,0 +1,60 @@
+"""Mismatch sweep record."""
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SAMPLES = 20
+RUNS = os.path.join(ROOT, "build/signoff/cattail.sim.mismatch+whole/spec")
+POINT = "tt_plant_1.0_vdd_1.62_sample_{seed}"
+
+
+def figures(bench, seed):
+    """{name: value} printed by one run, or the reason there are none."""
+    log = os.path.join(RUNS, bench, POINT.format(seed=seed), "command.log")
+    if not os.path.exists(log):
+        return f"no run ({os.path.relpath(log, ROOT)} missing)"
+    found = dict(re.findall(r"^(\w+) = (\S+)$", open(log).read(), re.M))
+    if not found:
+        lines = open(log).read().strip().splitlines()
+        return "failed: " + (lines[-1][:100] if lines else "empty log")
+    return found
+
+
+def codes(found):
+    return " ".join(found.get(f"code{k}", "?") for k in range(8))
+
+
+def main(command):
+    rows = [f"Made by `{command}`: bench whole (the full transistor calibration) and bench",
+            "mismatch (the trim search on the model) on the same 20 samples at tt and 1.62 V, both",
+            "with bench whole's planted skew on line 3, so that the codes compare line by line.",
+            "whole's HRR3 is its hrr3_searched_db (printed whatever CAL_OK says).",
+            "",
+            "| sample | whole codes | whole CAL_OK | whole HRR3 (dB) | search codes | search CAL_OK "
+            "| search HRR3 (dB) | largest code difference |",
+            "|---|---|---|---|---|---|---|---|"]
+    for seed in range(1, SAMPLES + 1):
+        full, search = figures("whole", seed), figures("mismatch", seed)
+        cells = []
+        for found, hrr in ((full, "hrr3_searched_db"), (search, "hrr3_cal_db")):
+            if isinstance(found, str):
+                cells += [found, "", ""]
+            else:
+                cells += [codes(found), found.get("cal_ok", "?"), found.get(hrr, "?")]
+        if isinstance(full, dict) and isinstance(search, dict):
+            try:
+                difference = str(max(abs(int(full[f"code{k}"]) - int(search[f"code{k}"])) for k in range(8)))
+            except (KeyError, ValueError):
+                difference = "?"
+        else:
+            difference = ""
+        rows.append(f"| {seed} | " + " | ".join(cells + [difference]) + " |")
+        print(f"sweep-mismatch: sample {seed} recorded", file=sys.stderr)
+    out = os.path.join(ROOT, "doc/sweeps/mismatch.txt")
+    with open(out, "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    main(" ".join(sys.argv[1:]) or "make sweep-mismatch")

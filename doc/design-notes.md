@@ -223,6 +223,46 @@ and ss_cold gave the same ready times as before (12.71 and 12.99 ns); no case wi
 clock has been run against the new check. Bench pulses now also prints failing widths and
 largest gap when a line does not start or a measure finds nothing.
 
+**The pulse gaps were 41 to 53 ps at ss_hot (bench pulses).** Cause: along the chain the pulse
+start passes the nfet edge of the odd stages and the pfet edge of the even ones, and the pulse
+end the opposite. The start path held about 53 ps more nfet delay than the end path at tt, mostly
+the NAND3 3-stack and phbuf's 0.8 um third nfet, against 17 ps more pfet delay in the end path
+and -19 ps from the blatch outputs. ss_hot slows the nfet most against the pfet, so the excess
+grew to about 85 ps; at ss_cold the slow pfet cancelled it (9 to 23 ps). Fix: pgate, the line
+driver and swdrv resized so that the two paths' nfet delays and pfet delays balance each on its
+own, and the gap follows the corner's speed. Gaps 6.9 to 15.1 ps at tt, 9.0 to 22.8 at ss_cold,
+12.1 to 23.9 at ss_hot, 6.5 to 13.5 at ff_hot (bench pulses, schematic core). Measured at 0.4 V
+instead of vdd/2 the pulses still overlap by 15 to 19 ps, as before at three corners.
+
+**The trim LSB spread 2.9 times over the corners, 3.0 ps at ff_hot (bench trim).** Cause: a
+1 x 1 um MIM unit divided by an inverter's drive. A resistor ahead of the node does not help:
+by the kit's model the smallest MIM alone spreads about 1.64 times over the cap corners (its
+edge term runs from 0.03 to 0.35 fF/um, read from the model, not simulated), and with
+res_high_po the LSB still spread 2.8 to 2.9 times in scratch runs. Fix: trim4 uses nfet gate
+varactors (2^b x 0.7 um, l 0.4 um) whose channels a set bit switches to VSS. Their charge falls
+as the threshold rises and the supply drops, in step with the drive. phbuf puts equal banks on
+N1 and N2 after equal drivers with matched input edges and equal receivers, so each line edge
+sees one fully and one partly loaded node. LSB 4.74, 5.73, 6.15 and 4.40 ps at tt, ss_cold,
+ss_hot and ff_hot (1.40 times), edge_ratio 0.974 to 1.034, monotonic (bench trim, schematic
+core). clkgen has 635 MOSFETs, the whole circuit 1,007.
+
+**A varactor trim moved the pulse end 1.05 to 1.15 times the start when the two trimmed stages
+differed (bench trim).** Cause: the second driver was fed by a faster edge than the counter
+gives the first, and the receivers carried unequal loads; a varactor loads a node's two edges
+differently, so any difference between the stages shows in edge_ratio. Fix: a p 1.2 / n 0.6 um
+inverter predrives N2, and M3 carries 6 um of gate in all.
+
+**The switch-gate edge was 69.6 ps at ss_cold against 60 ps (bench pulses, schematic core).**
+Cause: the swdrv rise, from a 24 um pfet driven by a 4 um nfet stage. Fix: stage 1 p 18 / n 6.5
+um and stage 2 pfet 30 um: 58.8 ps at ss_cold and 45.4 ps at tt with the estimated 15 fF of line
+wire.
+
+**The drawn core loads each pulse line with 46 fF of wire, three times the estimate, and the
+edges slowed to 84 ps at ss_cold (bench pulses on the extracted core).** Gaps stayed within
+about 1 ps of the budget's ends (4.98 ps at ff_hot, 25.7 ps at ss_cold). Scaling both swdrv
+stages by 1.45 gave 64 ps at ss_cold but moved the gaps to 32 to 46 ps, since stage 1 loads
+pgate's NAND2 and sets the gap balance.
+
 ## detector
 
 **The integrator's reset carried ripple (bench ddet, tt).** With the hold switches closed during
@@ -331,6 +371,37 @@ case A).** A search ending at c brackets the balance in (c, c+1). Along the chai
 within 1.1 LSB. Fix: the logic loads round(c + 1/2 -+ o), breaking ties up after a direct search
 and down after an exchanged one, so the rounding alternates along each chain. Case A's worst
 code error went from 2.11 to 0.62 LSB.
+
+## trim search bench
+
+**The shared library ignored signoff's start-up file.** libngspice does not read `.spiceinit`
+from `SPICE_USERINIT_DIR`, so `num_threads` and `ngbehavior=hsa` were unset. Fix:
+bench/mismatch.py sends each line of that file as a command before loading the circuit; a test
+device then drew the same current as under the ngspice executable.
+
+**`reset` after `alterparam` undid every `alter`.** `reset` re-reads the netlist, so the PWL
+vectors set by `alter` returned to their netlist values while the mismatch sample stayed. Fix:
+every level in the bench is a PWL source or resistor changed by `alter` alone; no analysis uses
+`alterparam` or `reset`.
+
+**The comparator's threshold is needed before the search, but a forced-input test fits only
+after it.** Fix: the threshold comes from the first analysis's own strobes (the tightest bracket
+between the highest X - Y read as 0 and the lowest read as 1), and the searched-codes analysis
+repeats it with X and Y forced through 2 kohm as a check (cmp_check_mv). With the gain pair at
+line 3's code 4 (about +-2 mV) one planted sample read CMP 1 in all eleven windows and the run
+failed; with the pair at code 0 (about +-4.5 mV) the bracket closed. In one sample the check fell
+outside the bracket; those runs used the comparator before its memory fix (detector, above).
+
+**At 1.62 V the comparator's threshold sat about 3 mV low (four sample runs at tt, before the
+comparator's memory fix).** The threshold was -2.5 to -3.6 mV, 24 to 36 ps of static error,
+against -0.37 mV at 1.8 V without mismatch, over the detector budget of 2 LSB. One unplanted
+sample's direct search on line 3 ran to code 15 and ended with CAL_OK 0. Not separated yet:
+supply against mismatch.
+
+**A sample runs over its 10 minute budget.** 263 ns plus 126 ns simulated took 605 to 966 s on
+one thread with the machine loaded to 8 to 11 of its 8 cores (1.75 to 2.5 s per simulated ns).
+Eleven detector windows of about 6.5 LO periods each and a 126 ns searched-codes record leave
+little to cut.
 
 ## whole-circuit bench
 
