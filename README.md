@@ -9,7 +9,7 @@ in the voltage domain, so the third and fifth LO harmonics cancel. The nfet swit
 ground-referenced nodes, and exactly one switch per output conducts at any instant. The 300 MHz
 LO comes on chip from a differential 1.2 GHz clock through a C2MOS Johnson counter on CK and two
 follower latches on CKB, NAND-gated into eight 12.5 % pulses. Each pulse line has a 4-bit
-capacitor trim on two inner nodes of opposite edges, so a code moves both edges of the line
+varactor trim on two inner nodes of opposite edges, so a code moves both edges of the line
 alike. After reset a successive-approximation search (rtl/cal_sar.sv) sets the trims
 from a windowed duty-cycle detector and a StrongARM comparator.
 
@@ -27,9 +27,12 @@ from a windowed duty-cycle detector and a StrongARM comparator.
 
 ## Results
 
-These figures are on the schematic (no layout yet), from one `signoff run` of each
+These figures are on the schematic core with the MIM trim, from one `signoff run` of each
 configuration in a CI rehearsal (`.ci/run` on a fresh clone at commit 7d49981, 2,372 s), unless
-a row names another run. Every row not met, and every part not built, stands in
+a row names another run. They describe that version, not this one: the core is now drawn and
+every bench simulates its extracted netlist, the trim is a varactor bank, and the comparator no
+longer remembers its last decision. The figures of this version that were run stand in
+`signoff/pending`, `doc/core-layout.md` and `doc/design-notes.md`, each with its run. Every row not met, and every part not built, stands in
 `signoff/pending`, which CI prints.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit or budget | bench |
@@ -83,20 +86,24 @@ took 26.9 min on one thread at tt alone on the machine.
 ## Use
 
 You need the machine's `signoff` command, which is the project's sign-off. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with d_cosim, Icarus
-Verilog 13, the OpenROAD flow scripts with sky130hd, and Python 3. `make test` installs the
-pinned Python packages of `requirements.txt` (numpy, scipy, pytest) before it runs.
+verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with d_cosim and its
+shared library, Icarus Verilog 13, Magic with the sky130A set-up, the OpenROAD flow scripts with
+sky130hd, and Python 3. `make test` installs the pinned Python packages of `requirements.txt`
+(numpy, scipy, pytest, cocotb) before it runs.
 
 | command | what it does |
 |---|---|
 | `make test` | measurement code and calibration-logic tests (pytest) |
 | `make whole` | the whole circuit from reset at typical, with its figures |
+| `make layout` | draws the switching core into `build/layout/core.gds` (Magic) |
 | `make signoff` | every check of `signoff/cattail.toml` and `signoff/core.toml` |
 | `make sweep-corners` | every mixer bench but whole at the four corners, into `doc/sweeps/` |
 | `make sweep-cload` | hrr at the nominal and twice the IF load, into `doc/sweeps/` |
+| `make -j3 sweep-crossings` | short benches at the crossing corners of `signoff/crossings.toml`, into `doc/sweeps/` |
+| `make sweep-mismatch` | the trim search and the whole circuit on the same 20 mismatch samples, into `doc/sweeps/` |
 
-`.ci/run` is CI. It runs `make test`, prints `signoff/pending`, then runs `signoff run` on
-each configuration.
+`.ci/run` is CI. It runs `make test`, prints `signoff/pending`, draws the core with
+`make layout`, then runs `signoff run` on each configuration.
 
 ## Layout of the repository
 
@@ -105,6 +112,8 @@ each configuration.
 | `design/` | one block a file, hand-written SPICE |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `bench/` | ngspice decks and bench scripts |
+| `layout/` | the Magic script that draws the switching core |
+| `model/` | the Python model of the detector's strobe answers, used by the trim search |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `tests/` | pytest and the RTL bench |
 | `flow/` | the OpenROAD configuration and constraints of the logic |

@@ -540,3 +540,16 @@ the nominal start, so the record ran past the transient. Fix: one function (reco
 both decks' stops 1 ns past the last record, and one (seg_source) writes both decks' record
 indices. The figures of both runs were read from their raw files by the same code with the last
 record taken 20 ps earlier.
+
+**With the drawn core, the varactor trim and the comparator's memory fix, whole ran past its
+time-out and calibrated poorly (CI rehearsal on commit 578a4db).** At tt, ss_cold and ff_hot
+whole ran longer than its 60 min time-out with eight jobs on the machine (four whole runs beside
+four samples of bench mismatch) and gave no figure. At ss_hot it ended with CAL_OK 1, DONE at
+1,071.75 ns, codes 8 9 8 6 9 8 8 8, but widths of 389 to 395 ps on the even pulses against 397
+to 407 ps on the odd ones (5.11 ps rms) and HRR3 31.9 dB with the searched codes, 4.25 mW. In
+the same run, bench mismatch's trim search equalised the widths of its samples (1.6 to 10.1 ps
+rms after, 5.7 to 16.9 before) but left HRR3 within about 1.5 dB of its reset-code value (31.3
+to 37.9 dB in samples 1 to 12). The core with ideal pulses gives 62 dB extracted, and ideal
+pulses whose odd starts are 6 ps early give 47.7 dB, so neither the core nor the even-odd
+alternation of the chain explains it. Not traced yet; whole's one-thread run time for this
+version is not measured either.
