@@ -48,11 +48,11 @@ on the schematic and name their run under "Runs" below.
      - high
      - Four bits, LSB at least 3.6 ps at ff_hot, about 5 ps at tt, at most 10 ps at ss_cold.
      - Bench trim prints LSB, range, monotonicity and the ranges of the pulse start and end
-       at every corner: LSB 4.75, 8.76, 7.92 and 3.01 ps at tt, ss_cold, ss_hot and ff_hot,
-       monotonic, start-to-end ratio 0.95 to 1.01 (run E). Open at ff_hot (LSB against 3.6 ps,
-       ``signoff/pending``, trim_lsb). The first cut's trim moved a pulse's end 1.3 times as far
-       as another's start, so the search aimed at a drifting mean; phbuf now trims two inner
-       nodes of opposite edges (doc/design-notes.md, clock chain).
+       at every corner. With the varactor trim on the schematic core: LSB 4.74, 5.73, 6.15 and
+       4.40 ps at tt, ss_cold, ss_hot and ff_hot, monotonic, start-to-end ratio 0.974 to 1.034
+       (``signoff sim signoff/cattail.toml trim --corner C`` before the core was drawn). On the
+       extracted core it runs in run G. The MIM trim before it spread 2.9 times over the
+       corners (3.01 ps at ff_hot, run E); doc/design-notes.md, clock chain.
    * - R6
      - The comparator offset budget held only at nominal.
      - medium
@@ -64,7 +64,9 @@ on the schematic and name their run under "Runs" below.
        reach.
      - medium
      - Untrimmable parts budgeted (1.5 ps sigma each), HRR3 split redone with 3 ps rms.
-     - Row hrr3_mismatch (bench mismatch). Not yet: bench mismatch is not built.
+     - Row hrr3_mismatch (bench mismatch). Run G: HRR3 after the search at least 31.3 dB in
+       samples 1 to 12, but within about 1.5 dB of the reset-code value while the widths fall
+       to 1.6 to 10.1 ps rms, so a part of the error the widths cannot see remains. Open.
    * - R8
      - A stopped clock, a runt edge or a metastable retimer restarted counter B at the wrong
        phase.
@@ -110,7 +112,10 @@ on the schematic and name their run under "Runs" below.
      - Separate block decks of one mismatch sample are different silicon.
      - high
      - One ngspice run of one netlist a sample for the trim search.
-     - Bench mismatch. Not yet: not built.
+     - Bench mismatch drives one libngspice run of one netlist a sample, with the drive
+       sources in bench logic's instance order. Built; in run G its 20 samples ran (HRR3 after
+       the search 31.3 to 37.9 dB in samples 1 to 12). Whether a mismatch sample is the same
+       silicon in whole and in bench mismatch is not checked device by device.
    * - V4
      - The budgets of decisions, simulated time, devices and run time did not add up.
      - medium
@@ -143,8 +148,8 @@ on the schematic and name their run under "Runs" below.
    * - C1
      - With the calibration doing nothing, whole would still pass every row.
      - high
-     - whole plants 2.4 LSB (about 11 ps at tt) on line 3 and prints the calibrated figures
-       only for CAL_OK 1 and widths within 3 ps rms.
+     - whole plants an nfet varactor on each of line 3's trim nodes (2.6 to 3.4 LSB over the
+       corners) and prints the calibrated figures only for CAL_OK 1 and widths within 3 ps rms.
      - whole printed them at tt and withheld them at ss_cold, ss_hot and ff_hot (run A). A
        dead-comparator fault is not built yet (``signoff/pending``, faults).
    * - C2
@@ -170,3 +175,7 @@ Runs
 - Run E: ``signoff sim signoff/cattail.toml trim --corner C`` at the four corners on this
   version.
 - Run F: ``signoff sim signoff/cattail.toml whole --corner tt`` alone on the machine.
+- Run G: ``.ci/run`` on a fresh clone at commit 578a4db with an empty HOME (the drawn core,
+  the varactor trim, the comparator without memory, bench mismatch). whole timed out at tt,
+  ss_cold and ff_hot; its figures at ss_hot and bench mismatch's are in ``signoff/pending`` and
+  ``doc/design-notes.md``. Figures of runs A to F describe the earlier version.
