@@ -64,6 +64,9 @@ error. HRR5 at the reset codes is 37.0, 35.7, 35.8 and 39.1 dB at tt, ss_cold, s
 ff_hot, within the row's 34 dB but short of the architecture's 40 dB target. Not fixed: the
 calibration removes the width error, and the B lines' rise-fall difference of about 4.8 ps
 against the A lines is a line-duty difference the widths cannot see (budget 1.5 ps sigma).
+With the drawn core and the varactor trim (CI rehearsal on commit 578a4db, bench hrr): HRR3
+34.2, 31.6, 31.7 and 36.9 dB and HRR5 38.2, 36.8, 37.3 and 40.1 dB at tt, ss_cold, ss_hot and
+ff_hot at the reset codes.
 
 ## core layout
 
