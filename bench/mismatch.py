@@ -140,15 +140,6 @@ def errors_in(text):
 
 # ---------------------------------------------------------------- deck and sources
 
-def needed_cells(netlist):
-    """Kit standard cells that the deck's files use and the cell netlist does not define."""
-    used = set()
-    for name in DECK_FILES:
-        used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", open(os.path.join(ROOT, name)).read()))
-    defined = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", open(netlist).read(), re.M | re.I))
-    return sorted(used - defined)
-
-
 def deck(run, planted):
     lines = ["mismatch trim search",
              f".include {os.environ['SIGNOFF_HEADER']}",
@@ -417,7 +408,7 @@ def main():
     started = time.time()
 
     # load the sample's one circuit
-    whole.write_stdcells(os.path.join(run, "stdcells.spice"), needed_cells(os.environ["SIGNOFF_NETLIST"]))
+    whole.write_stdcells(os.path.join(run, "stdcells.spice"), whole.kit_cells_needed(os.environ["SIGNOFF_NETLIST"], DECK_FILES))
     spice = Spice(os.path.join(run, "mismatch.log"))
     spice.circuit(deck(run, planted))
     spice.command("option klu")

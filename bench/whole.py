@@ -56,10 +56,10 @@ def fail(message):
     sys.exit(f"whole: {message}")
 
 
-def kit_cells_needed(netlist):
+def kit_cells_needed(netlist, deck_files=DECK_FILES):
     """Kit standard cells the deck's own files use and the cell netlist does not define."""
     used = set()
-    for name in DECK_FILES:
+    for name in deck_files:
         used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", open(os.path.join(ROOT, name)).read()))
     defined = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", open(netlist).read(), re.M | re.I))
     return sorted(used - defined)
