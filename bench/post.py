@@ -42,20 +42,33 @@ def tone_vpp(t, z, freqs):
     return 2 * min(abs(m.tone(t, z, f)) for f in freqs)
 
 
-def hrr(v):
+def hrr(v, suffix=""):
     """HRR3 at 10 MHz IF and HRR5 at 20 MHz IF, each against the wanted tone at the same IF.
 
     Record 0 holds the wanted tones at f_LO + 10 and f_LO + 20 MHz; record 1 the tones at
     3 f_LO + 10 and 5 f_LO + 20 MHz, all at one amplitude. The IF filter acts alike on a wanted
-    tone and a harmonic at the same IF, so it cancels from each ratio.
+    tone and a harmonic at the same IF, so it cancels from each ratio. The IF nodes are
+    ifip, ifin, ifqp, ifqn followed by the suffix.
     """
-    t, r0 = record(v, 0, IF_NAMES)
-    _, r1 = record(v, 1, IF_NAMES)
-    z0, z1 = z_of(r0), z_of(r1)
+    names = [f"v({n}{suffix})" for n in ("ifip", "ifin", "ifqp", "ifqn")]
+    t, r0 = record(v, 0, names)
+    _, r1 = record(v, 1, names)
+    z0, z1 = (m.iq_z({plain: r[name] for plain, name in zip(IF_NAMES, names)}) for r in (r0, r1))
     return {
         "hrr3_db": m.hrr_db(t, z0, z1, 10e6),
         "hrr5_db": m.hrr_db(t, z0, z1, 20e6),
         "sideband10_db": m.sideband_db(t, z0, [10e6]),
+    }
+
+
+def corehrr(v):
+    """HRR3 and HRR5 of the core alone at the nominal IF load and at twice it."""
+    nominal, twice = hrr(v), hrr(v, "2")
+    return {
+        "hrr3_core_db": nominal["hrr3_db"],
+        "hrr5_core_db": nominal["hrr5_db"],
+        "hrr3_core_2x_db": twice["hrr3_db"],
+        "hrr5_core_2x_db": twice["hrr5_db"],
     }
 
 
@@ -118,7 +131,7 @@ def im3(v):
     }
 
 
-BENCHES = {"hrr": hrr, "conv": conv, "ifbw": ifbw, "im3": im3}
+BENCHES = {"hrr": hrr, "corehrr": corehrr, "conv": conv, "ifbw": ifbw, "im3": im3}
 
 
 def main(argv):

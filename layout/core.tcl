@@ -7,9 +7,15 @@ drc off
 load core -force
 
 # ---- sizes from design/core.spice
-set kind(a) {w 0.69 r1 55.65 rw 14.81 sw 4.68}
-set kind(b) {w 1.41 r1 37.12 rw 24.36 sw 8.0}
-set mim_side 1.25
+# Both types use 0.69 um strips, type b two in parallel, so that the corners' poly width moves
+# every strip alike and the level ratio holds.
+set kind(a) {w 0.69 strips 1 r1 57.98 rw 15.22 sw 4.68}
+set kind(b) {w 0.69 strips 2 r1 36.38 rw 23.90 sw 8.0}
+set strip_w 0.69
+set strip_gap 0.48
+set r1_max 57.98
+set rw_max 23.90
+set balance_side 1.0
 
 # ---- branch types, RF pin per slot, array order
 set type(I) {a b b a a b b a}
@@ -34,10 +40,9 @@ set rail_y0 [expr {$bus_y0 + 10 * $bus_pitch + $shield_w + 0.7}]
 set rail_y1 [expr {$rail_y0 + 0.6}]
 set sw_top [expr {$rail_y1 + 0.9 + 8.0}]
 set res_y0 [expr {$sw_top + 0.9}]
-set mim_y [expr {$sw_top - 2.6}]
-set if_y0 [expr {$res_y0 + 24.36 + 4.16 + 1.1}]
+set if_y0 [expr {$res_y0 + $rw_max + 4.16 + 1.1}]
 set if_n [expr {$if_y0 + 3.0}]
-set rf_y0 [expr {$res_y0 + 55.65 + 4.16 + 2.1}]
+set rf_y0 [expr {$res_y0 + $r1_max + 4.16 + 2.1}]
 set top_y0 [expr {$rf_y0 + 4.5}]
 
 proc i {x} { return [expr {int(round($x * 200.0))}] }
@@ -106,10 +111,8 @@ proc place {cell name x y} {
 
 proc resistor {k role} {
   global kind
-  set w [dict get $kind($k) w]
   set l [dict get $kind($k) $role]
-  if {$w == 0.69} { set cell sky130_fd_pr__res_high_po_0p69 } else { set cell sky130_fd_pr__res_high_po_1p41 }
-  return [device $cell [list l $l guard 0]]
+  return [device sky130_fd_pr__res_high_po_0p69 [list l $l guard 0]]
 }
 
 # Place a resistor by its bottom edge; the generator draws the body 0.16 shorter than l and
@@ -149,29 +152,6 @@ proc gate_tap {xs slot} {
   via2 $xs [bus_line_y $slot]
 }
 
-# ---- balance MIM on a b node, top plate to the node at (xn, yn)
-proc mim {xs xn yn} {
-  global mim_side mim_y rail_y0
-  set h [expr {$mim_side / 2.0}]
-  set xm [expr {$xs - 0.1}]
-
-  # bottom plate and its strap to the rail
-  rect metal3 [expr {$xm - $h - 0.2}] [expr {$mim_y - $h - 0.2}] [expr {$xm + $h + 0.2}] [expr {$mim_y + $h + 0.2}]
-  rect metal3 [expr {$xs - 1.1}] [expr {$rail_y0 + 0.1}] [expr {$xs - 0.6}] [expr {$mim_y}]
-  via1 [expr {$xs - 0.85}] [expr {$rail_y0 + 0.3}]
-  via2 [expr {$xs - 0.85}] [expr {$rail_y0 + 0.3}]
-
-  # plate, contact and top metal to the node stack
-  square mimcap $xm $mim_y $h
-  square metal4 $xm $mim_y [expr {$h - 0.1}]
-  square mimcc $xm $mim_y [expr {$h - 0.2}]
-  rect metal4 [expr {$xm - 0.2}] $mim_y [expr {$xm + 0.2}] $yn
-  rect metal4 [expr {min($xm, $xn) - 0.2}] [expr {$yn - 0.2}] [expr {max($xm, $xn) + 0.2}] [expr {$yn + 0.2}]
-  via1 $xn $yn
-  via2 $xn $yn
-  via3 $xn $yn
-}
-
 # ---- strap from a resistor's far head up across a pair of lines
 proc far_strap {x ytop ylines yown} {
   via1 $x [expr {$ytop - 1.0}]
@@ -187,31 +167,60 @@ proc shield_strip {x} {
   rect metal1 [expr {$x - 0.07}] [expr {$rail_y0 + 0.1}] [expr {$x + 0.07}] [expr {$res_y0 + 2.3}]
 }
 
-# ---- one branch: R1 and Rw side by side, node heads at the bottom, switch below
-proc branch {arr out slot xl mirror} {
-  global type kind rf res_y0 sw_top if_y0 if_n rf_y0
-  set k [lindex $type($arr) $slot]
-  set w [dict get $kind($k) w]
-  set gap 0.48
-  if {$mirror} {
-    set xrw [expr {$xl + $w / 2.0}]
-    set xr1 [expr {$xrw + $w + $gap}]
-  } else {
-    set xr1 [expr {$xl + $w / 2.0}]
-    set xrw [expr {$xr1 + $w + $gap}]
-  }
-  set xc [expr {($xr1 + $xrw) / 2.0}]
-  set node n$out$slot
-  shield_strip [expr {$xl - $gap / 2.0}]
+# ---- node balance diode right of a b-type switch, cathode strapped to the node riser
+# The drawn wiring loads an a node with 2.67 fF and a b node with 4.06 fF, a ratio the node
+# resistances do not follow; the 1 um square junction adds about 1.2 fF to each b node.
+proc balance_diode {xc} {
+  global sw_top balance_side
+  set x1 [expr {$xc + 0.75}]
+  set y1 [expr {$sw_top - 2.6}]
+  set xm [expr {$x1 + $balance_side / 2.0}]
+  set ym [expr {$y1 + $balance_side / 2.0}]
+  rect ndiode $x1 $y1 [expr {$x1 + $balance_side}] [expr {$y1 + $balance_side}]
+  square ndiodec $xm $ym 0.085
+  square locali $xm $ym 0.165
+  square mcon $xm $ym 0.085
+  square metal1 $xm $ym 0.165
+  rect metal1 [expr {$xm - 0.15}] $ym [expr {$xm + 0.15}] [expr {$sw_top + 0.1}]
+  rect metal1 $xc [expr {$sw_top - 0.2}] [expr {$xm + 0.15}] [expr {$sw_top + 0.1}]
+}
 
-  # resistors
-  set top1 [put_resistor $k r1 XR1$out$slot $xr1]
-  set topw [put_resistor $k rw XRW$out$slot $xrw]
+# ---- one branch: R1 strips beside Rw strips, node heads at the bottom, switch below
+proc branch {arr out slot xl mirror} {
+  global type kind rf res_y0 sw_top if_y0 if_n rf_y0 strip_w strip_gap
+  set k [lindex $type($arr) $slot]
+  set n [dict get $kind($k) strips]
+  set pitch [expr {$strip_w + $strip_gap}]
+  set x1 [expr {$xl + $strip_w / 2.0}]
+  set x2 [expr {$x1 + $n * $pitch}]
+  if {$mirror} {
+    set xr1 $x2
+    set xrw $x1
+  } else {
+    set xr1 $x1
+    set xrw $x2
+  }
+  set xfirst $x1
+  set xlast [expr {$x2 + ($n - 1) * $pitch}]
+  set xc [expr {($xfirst + $xlast) / 2.0}]
+  set node n$out$slot
+  shield_strip [expr {$xl - $strip_gap / 2.0}]
+
+  # resistors, named as in design/core.spice
+  set names [expr {$n == 1 ? {""} : {A B}}]
+  set r1_tops {}
+  set rw_tops {}
+  for {set s 0} {$s < $n} {incr s} {
+    set suffix [lindex $names $s]
+    set dx [expr {$s * $pitch}]
+    lappend r1_tops [expr {$xr1 + $dx}] [put_resistor $k r1 XR1$out$slot$suffix [expr {$xr1 + $dx}]]
+    lappend rw_tops [expr {$xrw + $dx}] [put_resistor $k rw XRW$out$slot$suffix [expr {$xrw + $dx}]]
+  }
 
   # node: bridge across the heads and riser to the drain
-  rect metal1 [expr {min($xr1, $xrw)}] [expr {$res_y0 + 0.1}] [expr {max($xr1, $xrw)}] [expr {$res_y0 + 0.6}]
+  rect metal1 $xfirst [expr {$res_y0 + 0.1}] $xlast [expr {$res_y0 + 0.6}]
   rect metal1 [expr {$xc - 0.115}] [expr {$sw_top - 0.2}] [expr {$xc + 0.115}] [expr {$res_y0 + 0.6}]
-  set xlabel [expr {($xc + $xr1) / 2.0}]
+  set xlabel [expr {($xc + $xfirst) / 2.0}]
   box values [i $xlabel] [i [expr {$res_y0 + 0.35}]] [i $xlabel] [i [expr {$res_y0 + 0.35}]]
   label $node c metal1
 
@@ -219,17 +228,21 @@ proc branch {arr out slot xl mirror} {
   set xs [expr {$xc - 0.22}]
   nswitch $k XS$out$slot $xs
   gate_tap $xs $slot
+  if {$k eq "b"} {
+    balance_diode $xc
+  }
 
-  # balance cap on b nodes
-  if {$k eq "b"} { mim $xs $xc [expr {$res_y0 + 0.35}] }
-
-  # RF head to its pin line, Rw head to its output line
+  # RF heads to their pin line, Rw heads to their output line
   set rfline [expr {[lindex $rf($out) $slot] eq "P" ? $rf_y0 : $rf_y0 + 1.6}]
-  far_strap $xr1 $top1 [expr {$rf_y0 + 2.4}] [expr {$rfline + 0.4}]
+  foreach {x top} $r1_tops {
+    far_strap $x $top [expr {$rf_y0 + 2.4}] [expr {$rfline + 0.4}]
+  }
   set ifline [expr {[string index $out 1] eq "P" ? $if_y0 : $if_n}]
-  far_strap $xrw $topw [expr {$if_n + 0.5}] [expr {$ifline + 0.25}]
+  foreach {x top} $rw_tops {
+    far_strap $x $top [expr {$if_n + 0.5}] [expr {$ifline + 0.25}]
+  }
 
-  return [expr {$xl + 2 * $w + $gap + $gap}]
+  return [expr {$xlast + $strip_w / 2.0 + $strip_gap}]
 }
 
 # ---- dummy resistor tied to the tap column beside it
@@ -257,11 +270,11 @@ proc tap_column {x} {
 
 # ---- one resistor array with its end dummies and tap columns
 proc res_array {arr x0} {
-  global order pairslot type
+  global order pairslot type strip_w
   tap_column $x0
   set xt [expr {$x0 + 0.3}]
   set end [lindex $type($arr) 0]
-  set wend [expr {$end eq "a" ? 0.69 : 1.41}]
+  set wend $strip_w
   set xd [expr {$x0 + 1.2 + $wend / 2.0}]
   dummy_resistor $end XRD${arr}0 $xd $xt
   set x [expr {$xd + $wend / 2.0 + 0.48}]
