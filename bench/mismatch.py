@@ -434,8 +434,8 @@ def main():
         json.dump(figures, handle, indent=1)
 
     # search on the model in Icarus
-    import search_test
-    result = search_test.run_search(path, run)
+    import trim_search
+    result = trim_search.run_search(path, run)
     codes = result["codes"]
     say(f"search: codes {codes}, cal_ok {result['cal_ok']}, {len(result['decisions'])} decisions")
     if len(result["decisions"]) != 34:

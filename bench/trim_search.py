@@ -83,7 +83,7 @@ def run_search(figures_path, folder):
     runner.build(sources=[os.path.join(ROOT, "rtl", "cal_sar.sv")], hdl_toplevel="cal_sar",
                  build_dir=build, always=True, log_file=os.path.join(folder, "search_build.log"))
     print("mismatch: running the search under cocotb", flush=True)
-    runner.test(test_module="search_test", hdl_toplevel="cal_sar", build_dir=build, test_dir=folder,
+    runner.test(test_module="trim_search", hdl_toplevel="cal_sar", build_dir=build, test_dir=folder,
                 extra_env={"MISMATCH_FIGURES": os.path.abspath(figures_path),
                            "MISMATCH_RESULT": result_path,
                            "PYTHONPATH": os.pathsep.join([os.path.dirname(os.path.abspath(__file__)),
