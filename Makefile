@@ -6,7 +6,7 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/cattail.toml signoff/core.toml
 
-.PHONY: test deps whole signoff layout rtl sweep-corners sweep-cload sweep-crossings sweep-mismatch clean
+.PHONY: test deps whole signoff layout layout-plot rtl sweep-corners sweep-cload sweep-crossings sweep-mismatch clean
 
 # install the pinned Python packages once
 deps: build/.deps
@@ -28,6 +28,10 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+# the layout picture in doc/, drawn from the GDS by KLayout
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core-layout.png
 
 # every check of every configuration
 signoff: layout

@@ -40,33 +40,25 @@ of 0.1 V was meant for the turn-off kick, which takes a node to -0.09 V at most 
 (feedthrough_min_v). Meeting the budget needs a node fraction near 0.3, about 1 dB more
 conversion loss.
 
-**HRR3 with ideal pulses stayed at 42 dB when the resistors moved to the widths that Magic draws (scratch
-hrr, tt).** Magic's generator draws res_high_po only at the kit's characterised widths, so type a
-moved from w = 0.5 to 0.69 um and type b from 1.0 to 1.41 um (the kit's width-named cells
-res_high_po_0p69 and _1p41), with lengths re-sized for the same resistances at tt (R1a 27.7 k,
-Rw_a 7.69 k, R1b 8.80 k, Rw_b 5.87 k; a DC bench gave them within 0.2 %). Cause: the width-named
-models put a body capacitance on each end that is mostly sidewall, so the cap per ohm no longer
-grows as the square of the width. A b node gets 9.5 fF from its two resistors and an a node
-7.2 fF, a ratio of 1.31 where the node resistances need 1.71 for equal node time constants.
-A scratch bench of the core alone with ideal 12.5 % pulses gave HRR3 41.9 dB, and 50.6, 64.5,
-60.5, 53.5 and 47.0 dB with 2, 3, 3.5, 4 and 5 fF added to every b node. Fix: one MIM of
-w = l = 1.12 um (about 3 fF) from each b node to VSS. Same scratch bench: 66.6 dB at tt; with
-3.5 fF it gave 59.5, 59.3 and 58.1 dB at ss_cold, ss_hot and ff_hot. The drawn core's wiring
-adds to both node types, so the MIM side is the knob to retune on the extracted core.
+**The level ratio b/a sat 3.1 % low and capped HRR3 near 37 dB (bench corelevels and corehrr,
+tt, schematic of commit 191a692).** The benches of the core alone gave a ratio error of -3.13 %,
+a short-circuit current ratio error of -3.54 %, an output conductance spread of 0.43 % and HRR3
+36.70 dB, HRR5 36.69 dB with ideal pulses. Cause: the resistors and the b-node balance MIM were
+sized on the kit's per-device model files, while every bench loads the combined model library,
+in which the 0.69 um cells are 3 to 3.5 % lower and carry an area-only body capacitance. The
+figures of 62 to 66 dB "with ideal pulses" that the earlier notes gave for that core came from a
+scratch bench on those files, outside the project, and are withdrawn. Fix: both a-type resistors
+re-sized on the combined library (R1a 57.98 um, Rw_a 15.22 um), every resistor a 0.69 um strip
+with type b as two strips in parallel, so that the corners' poly width moves every strip alike,
+and the MIM deleted. `signoff run signoff/core.toml` on commit ddf0945, extracted, over the four
+corners: ratio error 0.007 to 0.064 %, current ratio error 0.007 to 0.071 %, conductance spread
+0.001 to 0.022 %, one R1a strip 27.83 kohm at tt.
 
-**HRR3 at the reset codes fell from 42.1 to 33.7 dB with the balanced core (bench hrr, tt,
-schematic).** With ideal pulses the balanced core gives 66.6 dB, so the core is not the cause.
-The reset-code figure is set by the clock chain's untrimmed timing: in bench pulses at tt,
-counter B's lines rise about 8 ps and fall about 3.5 ps early against counter A's (4.2 ps of it
-from the 49.5 % input duty), so odd pulses start early and even ones end early. The first cut's
-core read 42 dB because its unbalanced node time constants happened to cancel part of that
-error. HRR5 at the reset codes is 37.0, 35.7, 35.8 and 39.1 dB at tt, ss_cold, ss_hot and
-ff_hot, within the row's 34 dB but short of the architecture's 40 dB target. Not fixed: the
-calibration removes the width error, and the B lines' rise-fall difference of about 4.8 ps
-against the A lines is a line-duty difference the widths cannot see (budget 1.5 ps sigma).
-With the drawn core and the varactor trim (CI rehearsal on commit 578a4db, bench hrr): HRR3
-34.2, 31.6, 31.7 and 36.9 dB and HRR5 38.2, 36.8, 37.3 and 40.1 dB at tt, ss_cold, ss_hot and
-ff_hot at the reset codes.
+**HRR3 at the reset codes was set by the core, not by the clock chain (bench hrr, commit
+578a4db).** The earlier notes put the reset-code HRR3 of 33.7 to 34.2 dB at tt down to the clock
+chain's untrimmed timing. The core of that version alone gave 36.70 dB with ideal pulses (the
+note above), so the core's ratio error set that floor and the chain's timing took only a few
+dB more. The reset-code figures on the re-sized core are in the datasheet's results.
 
 ## core layout
 
@@ -85,9 +77,21 @@ lines on both sides of the RF pair; the two differ by 0.3 fF.
 gaps, 46.4 fF, three times the 15 fF estimated for the whole run before the core was drawn.
 The edges at the switch gates slow from 53 to 73 ps (rise) at tt under that load.
 
-**HRR3 with ideal pulses was 51.7 dB on the extracted core with the 1.12 um balance MIM.** Cause:
-the wiring adds to both node types, not in the ratio of the node resistances. Fix: the MIM side
-swept on the extracted netlist, best at 1.25 um (62.1 dB), in the script and the schematic.
+**HRR3 with ideal pulses was 46.3 to 48.4 dB on the extracted re-sized core (bench corehrr,
+four corners), 57.2 to 61.5 dB on its schematic.** Cause: the drawn wiring puts 2.67 fF on each a
+node and 4.06 fF on each b node, a ratio of 1.52 where the branch types need more on the b side,
+so the b nodes' transfer leads at 3 f_LO. The same deck on the extracted netlist with a capacitor
+added at every b node (scratch runs, tt) gave HRR3 48.1, 60.1, 64.4, 63.0, 58.6 and 44.7 dB for
+0, 1.25, 1.5, 1.75, 2 and 4 fF, and 41.8 dB with 1 fF on the a nodes instead. The kit's smallest
+MIM (1 um square, about 2.4 fF) is too large, so a junction diode (pw2nd, 1 um square, about
+1.2 fF at 0.5 V) was tried at 1.0, 1.08 and 1.15 um sides over the corners; 1.0 um gave the best
+worst case. Fix: one 1 um square diode from each b node to VSS, drawn beside its switch.
+`signoff run signoff/core.toml` on commit ddf0945: HRR3 62.90, 61.44, 60.56 and 57.86 dB and HRR5
+57.47, 57.16, 54.21 and 56.78 dB at tt, ss_cold, ss_hot and ff_hot, nominal IF load. HRR5 at
+ss_hot misses its 55 dB. HRR5 peaks at a smaller added capacitance than HRR3 (ss_hot: 54.57 dB
+at 1.25 fF, 54.27 at 1.5, 53.52 at 1.75 while HRR3 rises), so the two types differ by more than
+a delay at 5 f_LO. Moving the node-to-node or the line-to-node coupling to ground left HRR5 at
+ss_hot within 0.7 dB, so neither is the cause. Not traced further (design review D10).
 
 **The wanted-over-image ratio fell to 59.4 dB on the extracted core (128 dB on the schematic).**
 Cause: 0.31 to 0.46 fF between neighbouring branch heads; the same netlist with that coupling
@@ -552,7 +556,6 @@ four samples of bench mismatch) and gave no figure. At ss_hot it ended with CAL_
 to 407 ps on the odd ones (5.11 ps rms) and HRR3 31.9 dB with the searched codes, 4.25 mW. In
 the same run, bench mismatch's trim search equalised the widths of its samples (1.6 to 10.1 ps
 rms after, 5.7 to 16.9 before) but left HRR3 within about 1.5 dB of its reset-code value (31.3
-to 37.9 dB in samples 1 to 12). The core with ideal pulses gives 62 dB extracted, and ideal
-pulses whose odd starts are 6 ps early give 47.7 dB, so neither the core nor the even-odd
-alternation of the chain explains it. Not traced yet; whole's one-thread run time for this
-version is not measured either.
+to 37.9 dB in samples 1 to 12). Cause: the core of that version capped HRR3 near 37 dB with
+ideal pulses (core section, the level ratio note); the 62 dB once given here for the core came
+from the withdrawn scratch bench. Fix: the re-sized core.
