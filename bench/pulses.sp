@@ -87,8 +87,9 @@ CW5 p5 0 18f
 CW6 p6 0 18f
 CW7 p7 0 18f
 
-* save lines and supply
+* save lines, phase lines and supply
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(run) v(vdut) i(VDUT)
+.save v(xdut.l0) v(xdut.l1) v(xdut.l2) v(xdut.l3) v(xdut.l4) v(xdut.l5) v(xdut.l6) v(xdut.l7)
 
 .control
 * simulate start-up and the window
@@ -236,6 +237,49 @@ if iavg > 0
   let ok = 0
 end
 
+* clear the duty sums
+let dsuma = 0
+let dsumb = 0
+
+* measure each phase line's duty
+* Take the first rise after the window opens and the fall after it, at vdd/2. Counter A
+* drives the even lines and counter B the odd ones.
+foreach k 0 1 2 3 4 5 6 7
+  * Preset both measures to a failing value, since a failed measure keeps its old value.
+  let tlr = -1
+  let tlf = -1
+  meas tran tlr when v(xdut.l$k)=$&vh rise=1 td=$&t0
+
+  * Look for the fall after the rise, or after the window's start if the rise is missing.
+  let tdl = tlr
+  if tlr < 0
+    let tdl = t0
+  end
+  meas tran tlf when v(xdut.l$k)=$&vh fall=1 td=$&tdl
+
+  * fail a missing edge
+  let dk = (tlf - tlr)*1e12
+  if tlr < 0
+    let ok = 0
+    let dk = -1e3
+  end
+  if tlf < 0
+    let ok = 0
+    let dk = -1e3
+  end
+  echo duty{$k}_ps = $&dk
+
+  * add to the counter's sum
+  if $k - 2*floor($k/2) = 0
+    let dsuma = dsuma + dk
+  else
+    let dsumb = dsumb + dk
+  end
+end
+
+* take B's mean duty against A's
+let dab = (dsumb - dsuma)/4
+
 * Print failing figures after any failure, so that a broken run never passes.
 if ok = 0
   echo "pulses: a line did not start, fell out of order or a measure found nothing"
@@ -246,6 +290,7 @@ if ok = 0
   let gvmin = -1e3
   let edge = 1e3
   let pw = 1e3
+  let dab = 1e3
 end
 
 * print the figures
@@ -259,5 +304,8 @@ echo gap_min_ps = $&gmin
 echo gap_max_ps = $&gmax
 echo gapvt_min_ps = $&gvmin
 echo power_mw = $&pw
+echo duty_ab_ps = $&dab
+let dabsize = abs(dab)
+echo duty_ab_size_ps = $&dabsize
 .endc
 .end

@@ -40,11 +40,12 @@ XI4P r2n r2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XI4N r2n r2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR3 r2n PH0 RB RUN r3b VDD VSS tspcflop
 
-* load the clock trunk
-* Keep the load of the first cut's two C2MOS retimer flops on CK and CKB, so the counters'
-* edges stay where they were measured. Doubling these dummies moved B's edges 11 ps against
-* A's, so their widths were set by bench pulses at tt. Channels at the rails.
-XDKP VDD CK VDD VDD sky130_fd_pr__pfet_01v8 w=8.35 l=0.15 ad=2.4215 as=2.4215 pd=17.28 ps=17.28
+* balance the clock trunk
+* Give CK and CKB equal gate, 24 um each with the counters and the retimer. Counter A rises
+* on CK and falls on CKB, counter B the reverse, so a skew between them enters the two
+* counters' duties with opposite signs. With an 8.35 um pfet here B's lines were 5.6 ps longer
+* than A's, with 3.85 um 0.08 ps shorter (bench pulses at tt, duty_ab_ps). Channels at the rails.
+XDKP VDD CK VDD VDD sky130_fd_pr__pfet_01v8 w=3.85 l=0.15 ad=1.1165 as=1.1165 pd=8.28 ps=8.28
 XDKN VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
 XDBP VDD CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends rstsync

@@ -270,6 +270,17 @@ about 1 ps of the budget's ends (4.98 ps at ff_hot, 25.7 ps at ss_cold). Scaling
 stages by 1.45 gave 64 ps at ss_cold but moved the gaps to 32 to 46 ps, since stage 1 loads
 pgate's NAND2 and sets the gap balance.
 
+**Counter B's lines were 5.6 ps longer than A's at tt, 7.7 at ss_cold, 8.0 at ss_hot and 4.9 at
+ff_hot (bench pulses, duty_ab_ps).** Cause: the trunk dummies in rstsync loaded CK with 28.5 um
+of gate against 24 um on CKB, so CK crossed 2 to 3 ps after CKB. Counter A rises on CK and falls
+on CKB, counter B the reverse, so the skew entered the two duties with opposite signs. A scratch
+copy of the pulses deck with a 50 % input gave 5.23 ps against 5.60 at tt, so the 49.5 % input
+duty adds only about 0.4 ps, since each counter's edges come from one kind of clock edge. Fix:
+the CK pfet dummy is 3.85 um, giving 24 um of gate on each trunk. Bench pulses then gives
+duty_ab -0.08, 0.77, 0.22 and -0.07 ps and gaps of 9.2 to 12.7, 12.6 to 19.7, 15.7 to 20.4 and
+8.8 to 11.3 ps at tt, ss_cold, ss_hot and ff_hot, and 4.31 mW at tt (4.33 before). Bench trim at
+tt still gives an LSB of 4.74 ps, monotonic.
+
 ## detector
 
 **The integrator's reset carried ripple (bench ddet, tt).** With the hold switches closed during
