@@ -21,7 +21,8 @@ BRF rfs 0 V = arf * ( (time < t0+trec+tg/2) ?
 .control
 option klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)
-tran 10p 241n
+* Cap the step at 20 ps: at tt it read within 0.3 dB of a 5 ps run, where 10 ps read 6.5 dB low.
+tran 20p 241n
 write hrr.raw v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(seg)
 .endc
 .end

@@ -424,7 +424,9 @@ def main():
     spice.command("alter @vfy[pwl] = [ 0 0 1 0 ]")
     stop = windows[-1].strb_fall + 0.2e-9
     say(f"first analysis: {stop * 1e9:.0f} ns, {len(windows)} detector windows")
-    seconds = spice.run(f"tran 10p {stop:.6g}", os.path.join(run, "states.raw"))
+
+    # Cap the step at 20 ps, as bench whole does (doc/design-notes.md, mixer benches).
+    seconds = spice.run(f"tran 20p {stop:.6g}", os.path.join(run, "states.raw"))
     say(f"first analysis took {seconds:.0f} s")
     v = m.read_raw(os.path.join(run, "states.raw"))
     figures, first = states_figures(v, vdd, windows)
@@ -460,7 +462,7 @@ def main():
     spice.command("alter @vfx[pwl] = [ " + " ".join(f"{x:.6g}" for x in force_x) + " ]")
     spice.command("alter @vfy[pwl] = [ " + " ".join(f"{x:.6g}" for x in force_y) + " ]")
     say(f"second analysis: {stop * 1e9:.0f} ns at the searched codes")
-    seconds = spice.run(f"tran 10p {stop:.6g}", os.path.join(run, "searched.raw"))
+    seconds = spice.run(f"tran 20p {stop:.6g}", os.path.join(run, "searched.raw"))
     say(f"second analysis took {seconds:.0f} s")
     v = m.read_raw(os.path.join(run, "searched.raw"))
     t = v["time"]

@@ -123,6 +123,14 @@ about 0.8 dB above the row's level, which reads IM3 about 1.7 dB high there.
 that includes the fixture sets `cload=1` on its own parameter line, which signoff's value
 overrides.
 
+**A 10 ps step cap read HRR3 6.5 dB low at the reset codes (bench hrr, tt).** Scratch copies
+of the deck with the step capped at 5, 10 and 20 ps (core of commit ddf0945, clock chain before
+the trunk balance) gave HRR3 50.93, 44.43 and 51.16 dB and HRR5 47.38, 44.39 and 47.72 dB, in
+815, 531 and 345 s. In bench pulses the same three caps moved every width alike by about 2 ps
+and the differences between lines by up to 0.6 ps, and the core alone with ideal pulses read
+61.22, 62.90 and 59.63 dB (61.27 dB at 2 ps). Fix: hrr, whole and the trim search cap the step
+at 20 ps, which also cuts their run time by about a third. corehrr and im3 keep 10 ps.
+
 ## clock chain
 
 **The chain never started: RUN stayed low (bench pulses, tt).** Cause: the first c2dff was an
