@@ -40,7 +40,7 @@ VHQN hqn 0 {vo}
 * ---- one strip of R1a's cell and length beside the core
 * Read its value, so that a deck on another model library than the one the core was sized on
 * shows at once. Keep l equal to R1a's in design/core.spice.
-.param r1a_l=57.98
+.param r1a_l=58.22
 VR1A r1at 0 0.05
 XR1A r1at 0 vss sky130_fd_pr__res_high_po_0p69 l={r1a_l}
 

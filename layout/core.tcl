@@ -9,13 +9,13 @@ load core -force
 # ---- sizes from design/core.spice
 # Both types use 0.69 um strips, type b two in parallel, so that the corners' poly width moves
 # every strip alike and the level ratio holds.
-set kind(a) {w 0.69 strips 1 r1 57.98 rw 15.22 sw 4.68}
+set kind(a) {w 0.69 strips 1 r1 58.22 rw 15.28 sw 5.4}
 set kind(b) {w 0.69 strips 2 r1 36.38 rw 23.90 sw 8.0}
 set strip_w 0.69
 set strip_gap 0.48
-set r1_max 57.98
+set r1_max 58.22
 set rw_max 23.90
-set balance_side 1.0
+set balance_side 1.47
 
 # ---- branch types, RF pin per slot, array order
 set type(I) {a b b a a b b a}
@@ -168,8 +168,8 @@ proc shield_strip {x} {
 }
 
 # ---- node balance diode right of a b-type switch, cathode strapped to the node riser
-# The drawn wiring loads an a node with 2.67 fF and a b node with 4.06 fF, a ratio the node
-# resistances do not follow; the 1 um square junction adds about 1.2 fF to each b node.
+# The drawn wiring loads the two node types out of the ratio the branches need, so a junction
+# of 1.47 um square adds about 2.5 fF to each b node.
 proc balance_diode {xc} {
   global sw_top balance_side
   set x1 [expr {$xc + 0.75}]

@@ -48,11 +48,12 @@ sized on the kit's per-device model files, while every bench loads the combined 
 in which the 0.69 um cells are 3 to 3.5 % lower and carry an area-only body capacitance. The
 figures of 62 to 66 dB "with ideal pulses" that the earlier notes gave for that core came from a
 scratch bench on those files, outside the project, and are withdrawn. Fix: both a-type resistors
-re-sized on the combined library (R1a 57.98 um, Rw_a 15.22 um), every resistor a 0.69 um strip
-with type b as two strips in parallel, so that the corners' poly width moves every strip alike,
-and the MIM deleted. `signoff run signoff/core.toml` on commit ddf0945, extracted, over the four
-corners: ratio error 0.007 to 0.064 %, current ratio error 0.007 to 0.071 %, conductance spread
-0.001 to 0.022 %, one R1a strip 27.83 kohm at tt.
+re-sized on the combined library (R1a 57.98 um, Rw_a 15.22 um at first), every resistor a
+0.69 um strip with type b as two strips in parallel, so that the corners' poly width moves every
+strip alike, and the MIM deleted. `signoff run signoff/core.toml` on commit ddf0945, extracted,
+over the four corners: ratio error 0.007 to 0.064 %, current ratio error 0.007 to 0.071 %,
+conductance spread 0.001 to 0.022 %, one R1a strip 27.83 kohm at tt. The balance note below
+moved both a-type lengths again.
 
 **HRR3 at the reset codes was set by the core, not by the clock chain (bench hrr, commit
 578a4db).** The earlier notes put the reset-code HRR3 of 33.7 to 34.2 dB at tt down to the clock
@@ -82,16 +83,23 @@ four corners), 57.2 to 61.5 dB on its schematic.** Cause: the drawn wiring puts 
 node and 4.06 fF on each b node, a ratio of 1.52 where the branch types need more on the b side,
 so the b nodes' transfer leads at 3 f_LO. The same deck on the extracted netlist with a capacitor
 added at every b node (scratch runs, tt) gave HRR3 48.1, 60.1, 64.4, 63.0, 58.6 and 44.7 dB for
-0, 1.25, 1.5, 1.75, 2 and 4 fF, and 41.8 dB with 1 fF on the a nodes instead. The kit's smallest
-MIM (1 um square, about 2.4 fF) is too large, so a junction diode (pw2nd, 1 um square, about
-1.2 fF at 0.5 V) was tried at 1.0, 1.08 and 1.15 um sides over the corners; 1.0 um gave the best
-worst case. Fix: one 1 um square diode from each b node to VSS, drawn beside its switch.
-`signoff run signoff/core.toml` on commit ddf0945: HRR3 62.90, 61.44, 60.56 and 57.86 dB and HRR5
-57.47, 57.16, 54.21 and 56.78 dB at tt, ss_cold, ss_hot and ff_hot, nominal IF load. HRR5 at
-ss_hot misses its 55 dB. HRR5 peaks at a smaller added capacitance than HRR3 (ss_hot: 54.57 dB
-at 1.25 fF, 54.27 at 1.5, 53.52 at 1.75 while HRR3 rises), so the two types differ by more than
-a delay at 5 f_LO. Moving the node-to-node or the line-to-node coupling to ground left HRR5 at
-ss_hot within 0.7 dB, so neither is the cause. Not traced further (design review D10).
+0, 1.25, 1.5, 1.75, 2 and 4 fF, and 41.8 dB with 1 fF on the a nodes instead. Moving the
+node-to-node or the line-to-node coupling to ground moved HRR5 at ss_hot by under 0.7 dB, so
+neither is the cause. The kit's smallest MIM (1 um square, about 2.4 fF) is too coarse a step,
+so each b node got a pw2nd junction diode. A 1 um square diode gave HRR3 57.9 to 62.9 dB but
+HRR5 54.2 dB at ss_hot (signoff run signoff/core.toml, extracted): HRR5 peaked at a smaller
+balance than HRR3 (54.57, 54.27 and 53.52 dB at 1.25, 1.5 and 1.75 fF), so the types differ by
+more than a delay there. A wider a-type switch lifted HRR5 at ss_hot and lowered HRR3 at ff_hot.
+Sweeping the a switch width and the diode side together on the extracted netlist (corehrr's
+deck, four corners) gave a worst row of 55.1, 55.4, 55.9, 57.1 and 58.3 dB at 4.85 um and
+1.1 um, 4.95 and 1.15, 5.05 and 1.2, 5.2 and 1.25, 5.4 and 1.35. The wider a switch moved the
+static levels by -0.21 to -0.34 % (b/a) through its lower on-resistance, so R1a and Rw_a were
+re-fitted from bench corelevels at tt (one 0.32 um step of R1a and one 0.08 um step of Rw_a gave
+the slopes). Fix: a switch 5.4 um, R1a 58.22 um, Rw_a 15.28 um, diode 1.47 um square (about
+2.5 fF at 0.5 V). `signoff run signoff/core.toml` on the drawn core: ratio error within 0.102 %,
+current ratio within 0.108 %, conductance spread within 0.046 %, HRR3 63.93, 62.22, 59.56 and
+60.05 dB and HRR5 59.17, 64.42, 62.10 and 58.28 dB at tt, ss_cold, ss_hot and ff_hot, within
+1.7 dB of those at twice the IF load.
 
 **The wanted-over-image ratio fell to 59.4 dB on the extracted core (128 dB on the schematic).**
 Cause: 0.31 to 0.46 fF between neighbouring branch heads; the same netlist with that coupling
