@@ -47,7 +47,7 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	iverilog -g2012 -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
 # every mixer bench but whole at the four corners, recorded in doc/sweeps/
-sweep-corners:
+sweep-corners: layout
 	mkdir -p doc/sweeps
 	for b in hrr conv ifbw im3 startup pulses trim ddet cmp; do \
 	  for c in tt ss_cold ss_hot ff_hot; do \
@@ -57,7 +57,7 @@ sweep-corners:
 	done | tee doc/sweeps/corners.txt
 
 # HRR at the nominal and twice the IF load (design review R3), recorded in doc/sweeps/
-sweep-cload:
+sweep-cload: layout
 	mkdir -p doc/sweeps
 	for c in tt ss_hot; do \
 	  echo "sweep-cload: hrr at $$c" >&2; \
@@ -74,7 +74,7 @@ sweep-crossings: $(foreach c,$(CROSSINGS),build/sweeps/crossings-$(c).txt)
 	echo "# made by make sweep-crossings (signoff sim signoff/crossings.toml BENCH --corner C)" > doc/sweeps/crossings.txt
 	cat $^ >> doc/sweeps/crossings.txt
 
-build/sweeps/crossings-%.txt:
+build/sweeps/crossings-%.txt: build/layout/core.gds
 	mkdir -p build/sweeps
 	for b in $(CROSSING_BENCHES); do \
 	  echo "sweep-crossings: $$b at $*" >&2; \
@@ -84,7 +84,7 @@ build/sweeps/crossings-%.txt:
 # Bench whole, the full transistor calibration, and the trim search on the same 20 mismatch
 # samples at 1.62 V, recorded side by side in doc/sweeps/. Both carry whole's planted skew
 # (plant=1), so that their codes compare line by line. It takes hours: not part of CI.
-sweep-mismatch:
+sweep-mismatch: layout
 	mkdir -p doc/sweeps
 	-$(SIGNOFF) sim signoff/cattail.toml mismatch whole --corner tt --samples 20 \
 	  --at vdd=1.62 --at plant=1 -j 2
