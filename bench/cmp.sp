@@ -67,9 +67,9 @@ let hyst_mv = 1000*(dup - ddn)
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
 
-* Take the LSB as 0.39 mV, the detector's smallest output per LSB (ss_cold in bench ddet).
+* Take the LSB as 0.36 mV, the detector's smallest output per LSB (ss_hot in bench ddet).
 let ioff = (dup + ddn)/2
-let lsbv = 0.39e-3
+let lsbv = 0.36e-3
 let dpos = ioff + lsbv/2
 let dneg = ioff - lsbv/2
 

@@ -7,7 +7,8 @@
 .param tedge=45p
 .param wd=405p
 .param dl=0.3n
-.param ts={t0+3*tp}
+.param tw={t0+3*tp}
+.param ts={tw+19*tp}
 .param dw0=0
 .param dstep=40p
 .param cmp0=0
@@ -52,6 +53,9 @@ XCQ2 IFQN IFQP sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
 *** logic: decisions in pairs of 19 LO periods from ts, a direct one (SETTLE 4, a new SEL)
 * then an exchanged one (SETTLE 3); each output moves dl after a CLK (P0) edge, through a kit buf_1
 * pairs 0-7: SEL = 0..7, equal widths; pairs 8, 9: SEL = 3 with the step on line 3
+* Precede pair 0 by a pair on line 7 from tw that is not read, so every read pair follows a
+* settled pair. The first pair after start-up reads up to 0.15 LSB low while the integrator's
+* common mode settles.
 VSEL0 SS0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+19*tp+dl} {vdd} {ts+19*tp+dl+40p} 0)
 VSEL1 SS1 0 PWL(0 0 {ts+19*tp+dl} 0 {ts+19*tp+dl+40p} {vdd} {ts+38*tp+dl} {vdd} {ts+38*tp+dl+40p} 0)
 VSEL2 SS2 0 PWL(0 0 {ts+38*tp+dl} 0 {ts+38*tp+dl+40p} {vdd} {ts+57*tp+dl} {vdd} {ts+57*tp+dl+40p} 0)
@@ -59,20 +63,20 @@ VSEL3 SS3 0 PWL(0 0 {ts+57*tp+dl} 0 {ts+57*tp+dl+40p} {vdd} {ts+76*tp+dl} {vdd} 
 VSEL4 SS4 0 PWL(0 0 {ts+76*tp+dl} 0 {ts+76*tp+dl+40p} {vdd} {ts+95*tp+dl} {vdd} {ts+95*tp+dl+40p} 0)
 VSEL5 SS5 0 PWL(0 0 {ts+95*tp+dl} 0 {ts+95*tp+dl+40p} {vdd} {ts+114*tp+dl} {vdd} {ts+114*tp+dl+40p} 0)
 VSEL6 SS6 0 PWL(0 0 {ts+114*tp+dl} 0 {ts+114*tp+dl+40p} {vdd} {ts+133*tp+dl} {vdd} {ts+133*tp+dl+40p} 0)
-VSEL7 SS7 0 PWL(0 0 {ts+133*tp+dl} 0 {ts+133*tp+dl+40p} {vdd} {ts+152*tp+dl} {vdd} {ts+152*tp+dl+40p} 0)
+VSEL7 SS7 0 PWL(0 0 {tw+dl} 0 {tw+dl+40p} {vdd} {ts+dl} {vdd} {ts+dl+40p} 0 {ts+133*tp+dl} 0 {ts+133*tp+dl+40p} {vdd} {ts+152*tp+dl} {vdd} {ts+152*tp+dl+40p} 0)
 VREF0 SR0 0 PWL(0 0 {ts+0*tp+dl} 0 {ts+0*tp+dl+40p} {vdd} {ts+10*tp+dl} {vdd} {ts+10*tp+dl+40p} 0 {ts+86*tp+dl} 0 {ts+86*tp+dl+40p} {vdd} {ts+95*tp+dl} {vdd} {ts+95*tp+dl+40p} 0)
 VREF1 SR1 0 PWL(0 0 {ts+19*tp+dl} 0 {ts+19*tp+dl+40p} {vdd} {ts+29*tp+dl} {vdd} {ts+29*tp+dl+40p} 0 {ts+105*tp+dl} 0 {ts+105*tp+dl+40p} {vdd} {ts+114*tp+dl} {vdd} {ts+114*tp+dl+40p} 0)
 VREF2 SR2 0 PWL(0 0 {ts+38*tp+dl} 0 {ts+38*tp+dl+40p} {vdd} {ts+48*tp+dl} {vdd} {ts+48*tp+dl+40p} 0 {ts+124*tp+dl} 0 {ts+124*tp+dl+40p} {vdd} {ts+133*tp+dl} {vdd} {ts+133*tp+dl+40p} 0)
-VREF3 SR3 0 PWL(0 0 {ts+57*tp+dl} 0 {ts+57*tp+dl+40p} {vdd} {ts+67*tp+dl} {vdd} {ts+67*tp+dl+40p} 0 {ts+143*tp+dl} 0 {ts+143*tp+dl+40p} {vdd} {ts+162*tp+dl} {vdd} {ts+162*tp+dl+40p} 0 {ts+171*tp+dl} 0 {ts+171*tp+dl+40p} {vdd} {ts+181*tp+dl} {vdd} {ts+181*tp+dl+40p} 0)
+VREF3 SR3 0 PWL(0 0 {tw+10*tp+dl} 0 {tw+10*tp+dl+40p} {vdd} {ts+dl} {vdd} {ts+dl+40p} 0 {ts+57*tp+dl} 0 {ts+57*tp+dl+40p} {vdd} {ts+67*tp+dl} {vdd} {ts+67*tp+dl+40p} 0 {ts+143*tp+dl} 0 {ts+143*tp+dl+40p} {vdd} {ts+162*tp+dl} {vdd} {ts+162*tp+dl+40p} 0 {ts+171*tp+dl} 0 {ts+171*tp+dl+40p} {vdd} {ts+181*tp+dl} {vdd} {ts+181*tp+dl+40p} 0)
 VREF4 SR4 0 PWL(0 0 {ts+10*tp+dl} 0 {ts+10*tp+dl+40p} {vdd} {ts+19*tp+dl} {vdd} {ts+19*tp+dl+40p} 0 {ts+76*tp+dl} 0 {ts+76*tp+dl+40p} {vdd} {ts+86*tp+dl} {vdd} {ts+86*tp+dl+40p} 0)
 VREF5 SR5 0 PWL(0 0 {ts+29*tp+dl} 0 {ts+29*tp+dl+40p} {vdd} {ts+38*tp+dl} {vdd} {ts+38*tp+dl+40p} 0 {ts+95*tp+dl} 0 {ts+95*tp+dl+40p} {vdd} {ts+105*tp+dl} {vdd} {ts+105*tp+dl+40p} 0)
 VREF6 SR6 0 PWL(0 0 {ts+48*tp+dl} 0 {ts+48*tp+dl+40p} {vdd} {ts+57*tp+dl} {vdd} {ts+57*tp+dl+40p} 0 {ts+114*tp+dl} 0 {ts+114*tp+dl+40p} {vdd} {ts+124*tp+dl} {vdd} {ts+124*tp+dl+40p} 0)
-VREF7 SR7 0 PWL(0 0 {ts+67*tp+dl} 0 {ts+67*tp+dl+40p} {vdd} {ts+76*tp+dl} {vdd} {ts+76*tp+dl+40p} 0 {ts+133*tp+dl} 0 {ts+133*tp+dl+40p} {vdd} {ts+143*tp+dl} {vdd} {ts+143*tp+dl+40p} 0 {ts+162*tp+dl} 0 {ts+162*tp+dl+40p} {vdd} {ts+171*tp+dl} {vdd} {ts+171*tp+dl+40p} 0 {ts+181*tp+dl} 0 {ts+181*tp+dl+40p} {vdd} {ts+190*tp+dl} {vdd} {ts+190*tp+dl+40p} 0)
-VCH SCH 0 PULSE(0 {vdd} {ts+10*tp+dl} 40p 40p {9*tp-40p} {19*tp})
-* STRB: low for 4 periods from each direct E0 and 3 from each exchanged E0, low before ts
-VSA SSA 0 PULSE({vdd} 0 {ts+dl} 40p 40p {4*tp-40p} {19*tp})
-VSB SSB 0 PULSE({vdd} 0 {ts+10*tp+dl} 40p 40p {3*tp-40p} {19*tp})
-VSC SSC 0 PWL(0 0 {ts+dl} 0 {ts+dl+40p} {vdd})
+VREF7 SR7 0 PWL(0 0 {tw+dl} 0 {tw+dl+40p} {vdd} {tw+10*tp+dl} {vdd} {tw+10*tp+dl+40p} 0 {ts+67*tp+dl} 0 {ts+67*tp+dl+40p} {vdd} {ts+76*tp+dl} {vdd} {ts+76*tp+dl+40p} 0 {ts+133*tp+dl} 0 {ts+133*tp+dl+40p} {vdd} {ts+143*tp+dl} {vdd} {ts+143*tp+dl+40p} 0 {ts+162*tp+dl} 0 {ts+162*tp+dl+40p} {vdd} {ts+171*tp+dl} {vdd} {ts+171*tp+dl+40p} 0 {ts+181*tp+dl} 0 {ts+181*tp+dl+40p} {vdd} {ts+190*tp+dl} {vdd} {ts+190*tp+dl+40p} 0)
+VCH SCH 0 PULSE(0 {vdd} {tw+10*tp+dl} 40p 40p {9*tp-40p} {19*tp})
+* STRB: low for 4 periods from each direct E0 and 3 from each exchanged E0, low before tw
+VSA SSA 0 PULSE({vdd} 0 {tw+dl} 40p 40p {4*tp-40p} {19*tp})
+VSB SSB 0 PULSE({vdd} 0 {tw+10*tp+dl} 40p 40p {3*tp-40p} {19*tp})
+VSC SSC 0 PWL(0 0 {tw+dl} 0 {tw+dl+40p} {vdd})
 BSR SST 0 V=min(min(v(SSA),v(SSB)),v(SSC))
 VEN SEN 0 PWL(0 0 0.5n 0 0.54n {vdd})
 XBS0 SS0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_1
@@ -101,12 +105,14 @@ XDUT P0 P1 P2 P3 P4 P5 P6 P7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 XCMP X Y STB CMP VDD VSS sarcmp
 XLD CMP VSS VSS VDD VDD CMPO sky130_fd_sc_hd__buf_1
 
-*** start-up: averaging nodes at vdd/8 (their mean), the comparator's latch preset to cmp0
+*** start-up: averaging nodes at vdd/8 (their mean)
 .ic v(xdut.a0)={vdd/8} v(xdut.a1)={vdd/8} v(xdut.a2)={vdd/8} v(xdut.a3)={vdd/8}
 .ic v(xdut.a4)={vdd/8} v(xdut.a5)={vdd/8} v(xdut.a6)={vdd/8} v(xdut.a7)={vdd/8}
 .ic v(xdut.m)={vdd/8} v(xdut.s2)={vdd/8} v(xdut.m2)={vdd/8}
 .ic v(x)={vdd/8} v(y)={vdd/8}
-VPRE PRE 0 PWL(0 1 3n 1 3.1n 0)
+
+*** the comparator's latch preset to cmp0 in the window of pair 0's direct decision
+VPRE PRE 0 PWL(0 0 {ts+5.5*tp} 0 {ts+5.5*tp+0.1n} 1 {ts+6.5*tp} 1 {ts+6.5*tp+0.1n} 0)
 VCP CPRE 0 {cmp0*vdd}
 SPRE CMP CPRE PRE 0 swpre
 .model swpre sw vt=0.5 vh=0.1 ron=100 roff=1e12
@@ -118,14 +124,14 @@ SPRE CMP CPRE PRE 0 swpre
 .control
 set noaskquit
 let tpv = 3.333333e-9
-let tsv = 1e-9 + 3*tpv
+let tsv = 1e-9 + 22*tpv
 let tslv = tpv/8
 let wdv = 405e-12
 let dlv = 0.3e-9
 
 * run the 19 decisions of pairs 0-8 and the direct one of pair 9
-echo "ddet: run 1, static error, step and gain (19 decisions)"
-tran 10p 613n
+echo "ddet: run 1, static error, step and gain (19 decisions after the unread pair)"
+tran 10p 677n
 let vd = v(vdd)[0]
 let vh = vd/2
 let v9 = 0.9*vd
@@ -185,8 +191,12 @@ while i < 19
     if wl > wmax
       let wmax = wl
     end
-    * the P_REF rise that closes the window, and STRB rise to strobe path
-    let tq = 1e-9 + toff + ref*tslv + 0.5*45e-12
+    * the P_REF fall that closes the window, and STRB rise to strobe path
+    * Line 3 carries the step from pair 8 on, so its fall comes dstep later there.
+    let tq = 1e-9 + toff + ref*tslv + wdv + 0.5*45e-12
+    if p > 7 & ref = 3
+      let tq = tq + 40e-12
+    end
     let nq = floor((th - tq)/tpv)
     let tq = tq + nq*tpv
     let path = tsb - tq
@@ -346,22 +356,24 @@ set dwn = "$&dwn"
 set gs = "$&g"
 set ps = "$&pmax"
 
-* resolution: the first decision (line 0 direct) at +0.5 and -0.5 LSB, CMP preset opposite
+* resolution: the first read decision (line 0 direct) at +0.5 and -0.5 LSB, CMP preset opposite
+* Both decisions of the unread pair come first, so each reads the first strobe after ts.
 echo "ddet: run 2, line 0 direct at +0.5 LSB"
 alterparam dw0=$dwp
 alterparam cmp0=0
 reset
-tran 10p 40n
+tran 10p 104n
 let vd = v(vdd)[0]
 let vh = vd/2
 let v9 = 0.9*vd
 let xy = v(x) - v(y)
 let tsb = -1
-meas tran tsb when v(stb)=$&vh rise=1
+let tsr = 1e-9 + 22*3.333333e-9
+meas tran tsb when v(stb)=$&vh rise=1 from=$&tsr
 let tcm = -1
 meas tran tcm when v(cmp)=$&v9 rise=1 from=$&tsb
 let th = -1
-meas tran th when v(xdut.w)=$&vh fall=1
+meas tran th when v(xdut.w)=$&vh fall=1 from=$&tsr
 let tr = th + 10e-12
 meas tran xyp find xy at=$&tr
 let read_pos_lsb = xyp/$gs
@@ -376,17 +388,18 @@ echo "ddet: run 3, line 0 direct at -0.5 LSB"
 alterparam dw0=$dwn
 alterparam cmp0=1
 reset
-tran 10p 40n
+tran 10p 104n
 let vd = v(vdd)[0]
 let vh = vd/2
 let v1 = 0.1*vd
 let xy = v(x) - v(y)
 let tsb = -1
-meas tran tsb when v(stb)=$&vh rise=1
+let tsr = 1e-9 + 22*3.333333e-9
+meas tran tsb when v(stb)=$&vh rise=1 from=$&tsr
 let tcm = -1
 meas tran tcm when v(cmp)=$&v1 fall=1 from=$&tsb
 let th = -1
-meas tran th when v(xdut.w)=$&vh fall=1
+meas tran th when v(xdut.w)=$&vh fall=1 from=$&tsr
 let tr = th + 10e-12
 meas tran xyn find xy at=$&tr
 let read_neg_lsb = xyn/$gs

@@ -189,9 +189,9 @@ def set_sources(spice, vdd, codes, sel, ref, chop, strb, en):
 def window_open(ref, after):
     """First opening of a window on reference line `ref` at or after `after`.
 
-    The window clock is P_(ref-1); its fall, a pulse gap before the rise of P_ref, opens it.
+    The window clock is P_ref; its fall opens it, one slot after P_ref's rise.
     """
-    phase = P0_PHASE + ref * T_LO / 8
+    phase = P0_PHASE + (ref + 1) * T_LO / 8
     n = math.ceil((after - phase) / T_LO)
     return phase + n * T_LO
 

@@ -6,10 +6,12 @@
 * carries the same current and droops alike. SEL_k only connects A_k to the bus SB.
 * The mean takes one 40 kohm leg of each line into M. No node has a DC path to ground.
 * Resistors: res_high_po w=1, about 325 ohm/um plus 380 ohm of heads.
-* Build RA from eight legs equal to the mean's. The poly model's voltage coefficient
-* depends on the length, and a 5 kohm body beside 40 kohm legs read 0.25 LSB apart at tt.
+* Build RA from eight legs equal to the mean's, so both averagers carry the same body
+* capacitance. The kit's res_high_po is linear, with its body capacitance at its two ends.
+* Keep every switch of a channel wide. Its on-resistance moves with the ripple on A_k and
+* rectifies the ripple into a DC error that the exchange cannot remove.
 
-* line 0 averager: RA 5 kohm (eight 40 kohm legs) into 0.30 pF (1.5 ns), EN switch w=5
+* line 0 averager: RA 5 kohm (eight 40 kohm legs) into 0.30 pF (1.5 ns), EN w=20, SEL w=8
 XRA00 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA01 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA02 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -18,9 +20,9 @@ XRA04 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA05 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA06 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA07 P0 AE0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME0 AE0 EN A0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME0 AE0 EN A0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA0 A0 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS0 A0 SEL0 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS0 A0 SEL0 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 1 averager
 XRA10 P1 AE1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -31,9 +33,9 @@ XRA14 P1 AE1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA15 P1 AE1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA16 P1 AE1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA17 P1 AE1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME1 AE1 EN A1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME1 AE1 EN A1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA1 A1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS1 A1 SEL1 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 A1 SEL1 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 2 averager
 XRA20 P2 AE2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -44,9 +46,9 @@ XRA24 P2 AE2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA25 P2 AE2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA26 P2 AE2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA27 P2 AE2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME2 AE2 EN A2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME2 AE2 EN A2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA2 A2 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS2 A2 SEL2 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 A2 SEL2 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 3 averager
 XRA30 P3 AE3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -57,9 +59,9 @@ XRA34 P3 AE3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA35 P3 AE3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA36 P3 AE3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA37 P3 AE3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME3 AE3 EN A3 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME3 AE3 EN A3 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA3 A3 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS3 A3 SEL3 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 A3 SEL3 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 4 averager
 XRA40 P4 AE4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -70,9 +72,9 @@ XRA44 P4 AE4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA45 P4 AE4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA46 P4 AE4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA47 P4 AE4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME4 AE4 EN A4 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME4 AE4 EN A4 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA4 A4 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS4 A4 SEL4 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4 A4 SEL4 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 5 averager
 XRA50 P5 AE5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -83,9 +85,9 @@ XRA54 P5 AE5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA55 P5 AE5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA56 P5 AE5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA57 P5 AE5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME5 AE5 EN A5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME5 AE5 EN A5 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA5 A5 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS5 A5 SEL5 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS5 A5 SEL5 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 6 averager
 XRA60 P6 AE6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -96,9 +98,9 @@ XRA64 P6 AE6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA65 P6 AE6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA66 P6 AE6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA67 P6 AE6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME6 AE6 EN A6 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME6 AE6 EN A6 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA6 A6 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS6 A6 SEL6 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS6 A6 SEL6 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * line 7 averager
 XRA70 P7 AE7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
@@ -109,31 +111,31 @@ XRA74 P7 AE7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA75 P7 AE7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA76 P7 AE7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
 XRA77 P7 AE7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XME7 AE7 EN A7 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XME7 AE7 EN A7 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCA7 A7 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMS7 A7 SEL7 SB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS7 A7 SEL7 SB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * mean: eight 40 kohm legs into M (eight in parallel equal one RA)
-* EN switches w=0.625, one a leg, as the SEL path's w=5 EN switch carries eight legs
-* Narrow and wide switches differ in on-resistance, and the difference moves the common
-* residual (w=0.5 and 4: -0.01 LSB at tt, +0.16 at ss_cold. w=0.75 and 6: -0.10, -0.02).
-* These widths sit between the two.
+* EN switches w=2.5, one a leg, as the SEL path's w=20 EN switch carries eight legs
+* EN switches four times and SEL switches twice their first widths, which left a common
+* residual of -0.21 LSB at ff_hot and +0.12 at ss_hot (bench ddet, with the earlier window).
+* SEL w=16 loaded the bus with its off switches and slowed a change of SEL.
 XRM0 P0 ME0 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM0 ME0 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM0 ME0 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM1 P1 ME1 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM1 ME1 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM1 ME1 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM2 P2 ME2 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM2 ME2 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM2 ME2 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM3 P3 ME3 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM3 ME3 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM3 ME3 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM4 P4 ME4 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM4 ME4 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM4 ME4 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM5 P5 ME5 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM5 ME5 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM5 ME5 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM6 P6 ME6 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM6 ME6 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM6 ME6 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRM7 P7 ME7 VSS sky130_fd_pr__res_high_po w=1 l=122.0
-XMM7 ME7 EN M VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83
+XMM7 ME7 EN M VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * est. wire: the bus collects eight switches, M eight resistors
 CWSB SB VSS 3f
@@ -145,7 +147,7 @@ CWM M VSS 3f
 XR2S SB S2 VSS sky130_fd_pr__res_high_po w=1 l=44.98
 XC2S S2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * dummy of the SEL switch, so both channels have the same source resistance
-XMD M EN MD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD M EN MD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR2M MD M2 VSS sky130_fd_pr__res_high_po w=1 l=44.98
 XC2M M2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -173,24 +175,28 @@ XCIY Y VSS sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
 * w=8, so the ripple current through the short leaves little of X-Y at the release
 XMRS X RSTI Y VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* window clock PL = P_(REF-1): its rise samples STRB, its fall (the rise of P_REF, one
-* pulse gap earlier) opens and closes the window. Pseudo-nmos mux, idle with REF all low.
-XPU PLB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XQL0 NL0 P7 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+* window clock PL = P_REF: its rise samples STRB, its fall (the end of P_REF) opens and
+* closes the window. Pseudo-nmos mux, idle with REF all low.
+* Open the window late in the LO period, 0.7 to 1.2 ns after P_SEL starts. The even ripple
+* harmonics of the selected averager leave a residual that the exchange cannot remove, and
+* its sign follows this phase. Opened as P_SEL started, it read -0.21 LSB at ff_hot.
+* pull-up w=0.6, so the window opens late enough at ff_hot
+XPU PLB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XQL0 NL0 P0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR0 PLB REF0 NL0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL1 NL1 P0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL1 NL1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR1 PLB REF1 NL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL2 NL2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL2 NL2 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR2 PLB REF2 NL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL3 NL3 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL3 NL3 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR3 PLB REF3 NL3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL4 NL4 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL4 NL4 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR4 PLB REF4 NL4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL5 NL5 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL5 NL5 P5 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR5 PLB REF5 NL5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL6 NL6 P5 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL6 NL6 P6 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR6 PLB REF6 NL6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQL7 NL7 P6 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+XQL7 NL7 P7 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 XQR7 PLB REF7 NL7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * est. wire: the mux node spans the eight legs
 CWPL PLB VSS 4f
@@ -201,7 +207,7 @@ XPLN PL PLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58
 XSBP STRBB STRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSBN STRBB STRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* F1: TSPC flop on the rise of PL, Q1 = STRB; it has the pulse width (417 ps) to settle
+* F1: TSPC flop on the rise of PL, Q1 = STRB; it has the pulse width (405 ps) to settle
 XF1A F1N STRBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XF1B F1X PL F1N VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XF1C F1X STRBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -331,9 +331,11 @@ threshold for about 3 ns. Fix: w = 8, l = 0.15 um. A scratch deck gave 1.3 ns ag
 for a 1 mV input, and the strobe path and comparator now take 2.04 ns at ss_cold.
 
 **The common residual sat at -0.25 LSB at tt where an ideal model of the averagers gave +0.05
-(bench ddet).** Cause: the res_high_po model's voltage coefficient depends on length, so a
-5 kohm resistor with about 1.6 V across it rectified differently from the mean's 40 kohm legs;
-ideal resistors halved the error. Fix: each line's resistor is eight legs identical to the
+(bench ddet).** The first cause given here, a length-dependent voltage coefficient of the
+res_high_po model, is wrong: the kit's res_high_po is linear, its voltage-coefficient lines are
+commented out in models_resistors.spice, and its body capacitance sits at its two ends. Ideal
+resistors halved the error, which fits a difference in the body capacitance between a 5 kohm
+resistor and the mean's 40 kohm legs. Fix: each line's resistor is eight legs identical to the
 mean's, which took the error from -0.27 to -0.01 LSB in a short deck.
 
 **The per-line spread followed the decision order, not the line (bench ddet).** Cause: between
@@ -378,6 +380,35 @@ hysteresis of one ramp step (0.1 mV, the bench's resolution) at tt, ss_cold, ss_
 offsets under 0.001 mV, and decisions in 835, 1673, 1208 and 589 ps (709 and 1523 ps at tt and
 ss_cold before). Bench ddet's figures did not move, since it reads X - Y ahead of the
 comparator.
+
+**The common residual moved with the corner again (bench ddet: -0.21 LSB at ff_hot, +0.12 at
+ss_hot, budget 0.1).** Cause: the selected averager's ripple, through two routes that linear
+scratch models of the signal path separated. The EN and SEL switches' on-resistance moves with
+the ripple on A_k and rectifies it into a DC error in the selected path only (about +0.19 LSB at
+ss_hot and -0.05 at ff_hot against ideal switches), and the even ripple harmonics are not
+cancelled by the half-period exchange (-0.15 to -0.27 LSB with the window opened at the start of
+P_SEL). Leakage and CHOP's charge injection are not the cause. Fix: EN switches 20 um (2.5 um a
+mean leg), SEL switches and their dummy 8 um (16 um loaded the bus and slowed a change of SEL),
+and the window opens on the fall of P_REF, 0.7 to 1.2 ns after P_SEL starts, with a 0.6 um mux
+pull-up. Bench ddet: common residual +0.006, +0.050, +0.053 and -0.057 LSB, spread 0.031, 0.018,
+0.029 and 0.035 LSB at tt, ss_cold, ss_hot and ff_hot. The trim search bench opens its windows
+one slot later to match.
+
+**The per-line spread at ff_hot (0.155 LSB) was line 0 alone, read during start-up (bench
+ddet).** Cause: the X/Y common mode was still settling at the first decision. Fix: the bench runs
+an unread pair on line 7 first. With equal ideal pulses, odd and even lines read within 0.03 LSB
+at every corner, so the detector has no parity of its own.
+
+**Detector and comparator took 124 MOSFETs against 120.** Cause: the comparator's memory fix had
+added two inverters per side. Fix: one inverter per side, with the latch set and cleared by 3 um
+pfets from the inverted outputs. Bench cmp: offset -0.0006 mV and hysteresis 0.108 mV (one ramp
+step, the bench's resolution) at every corner, decisions in 799, 1603, 1183 and 569 ps at tt,
+ss_cold, ss_hot and ff_hot.
+
+**The noise ratio misses its budget of 4.** 1 LSB is 0.37 to 0.70 mV over the corners. kT/C of
+X - Y alone is 0.09 to 0.12 mV, so ss_hot reaches only 3.3 times before any comparator noise, and
+a hand estimate puts the comparator at 0.3 to 0.4 mV (not simulated). Not fixed: meeting it needs
+about three times the signal per LSB, a longer window or lower-impedance averagers.
 
 ## calibration logic
 
