@@ -118,11 +118,11 @@ BRF rfs 0 V = (time < {T_RECORDS:.6g}) ? 0 : (time < {t1:.6g}) ?
 .control
 set num_threads=1
 * Run without device bypass. Bypass left the detector's slow nodes stale and moved its
-* readings by up to 0.6 mV (4 ps of width) from decision to decision. Cap the step at 20 ps,
-* which bench pulses and bench hrr read as close to 5 ps as 10 ps does (doc/design-notes.md).
+* readings by up to 0.6 mV (4 ps of width) from decision to decision. Keep the step cap at
+* 10 ps: 20 ps ran past 60 min at tt where 10 ps took 55 (doc/design-notes.md).
 option klu
 save {SAVE} {" ".join(f"v(t{i})" for i in range(32))}
-tran 20p {records_stop(T_RECORDS, 2):.6g}
+tran 10p {records_stop(T_RECORDS, 2):.6g}
 {measures}
 write whole.raw {SAVE}
 .endc

@@ -136,8 +136,11 @@ of the deck with the step capped at 5, 10 and 20 ps (core of commit ddf0945, clo
 the trunk balance) gave HRR3 50.93, 44.43 and 51.16 dB and HRR5 47.38, 44.39 and 47.72 dB, in
 815, 531 and 345 s. In bench pulses the same three caps moved every width alike by about 2 ps
 and the differences between lines by up to 0.6 ps, and the core alone with ideal pulses read
-61.22, 62.90 and 59.63 dB (61.27 dB at 2 ps). Fix: hrr, whole and the trim search cap the step
-at 20 ps, which also cuts their run time by about a third. corehrr and im3 keep 10 ps.
+61.22, 62.90 and 59.63 dB (61.27 dB at 2 ps). Fix: hrr caps the step at 20 ps, which also cuts
+its run time by about a third. corehrr and im3 keep 10 ps. whole did not gain: at tt with eight
+simulations on the machine it took 55 min with the 10 ps cap (3,307 s) and ran past 60 min with
+20 ps, so it keeps 10 ps. The trim search took 523 s for two samples side by side with the
+20 ps cap (mismatch at tt and 1.62 V, samples 1 and 2), against 605 to 1,065 s a sample before.
 
 ## clock chain
 
