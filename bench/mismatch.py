@@ -425,7 +425,7 @@ def main():
     stop = windows[-1].strb_fall + 0.2e-9
     say(f"first analysis: {stop * 1e9:.0f} ns, {len(windows)} detector windows")
 
-    # Cap the step at 20 ps, as bench whole does (doc/design-notes.md, mixer benches).
+    # Cap the step at 20 ps, which ran a sample faster than 10 ps (doc/design-notes.md).
     seconds = spice.run(f"tran 20p {stop:.6g}", os.path.join(run, "states.raw"))
     say(f"first analysis took {seconds:.0f} s")
     v = m.read_raw(os.path.join(run, "states.raw"))
