@@ -300,6 +300,19 @@ duty_ab -0.08, 0.77, 0.22 and -0.07 ps and gaps of 9.2 to 12.7, 12.6 to 19.7, 15
 8.8 to 11.3 ps at tt, ss_cold, ss_hot and ff_hot, and 4.31 mW at tt (4.33 before). Bench trim at
 tt still gives an LSB of 4.74 ps, monotonic.
 
+**The clock chain draws 4.31 mW at tt against its share of about 3.9 mW (bench pulses, power_mw;
+not fixed in this version).** A scratch copy of the pulses deck with one supply source a block,
+each node's charge booked to the block that drives it, split it at tt as ckrx 0.62, counters 0.26,
+rstsync 0.02, phbuf and trim4 0.83, tap cells and dummy input stages 0.09, pgate 0.61, and swdrv
+with the switch gates 1.88 mW. The line itself (about 150 fF) costs about 1.2 mW of swdrv's share
+and the driver's second-stage gate 0.64 mW, and that stage's pfet sets the line's rise, so swdrv
+is the floor. A smaller receiver output stage (5.5/2.75 um), pgate at 0.7 of its sizes and swdrv
+re-balanced reached 4.08 mW with every figure of bench pulses met at the four corners, but the
+ff_hot gaps fell to 6.11 ps (budget 5) and the change was not run through bench mismatch, so it
+was not taken. phbuf and trim4 at 0.65 of their sizes reached 3.82 mW in the same scratch deck
+but raised the untrimmable line-duty spread of a one-line scratch mismatch bench about 1.4 to
+1.6 times.
+
 ## detector
 
 **The integrator's reset carried ripple (bench ddet, tt).** With the hold switches closed during
