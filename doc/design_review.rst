@@ -1,11 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed twice before and after the first cut. This table keeps each
-finding with the case that fails, how much it matters, the fix or the reason there is none,
-and the test or run that covers it. Severity is *high* where the finding would fail a binding
-row, *medium* where it would eat a budget, and *low* where it costs margin only. Figures are
-on the schematic and name their run under "Runs" below.
+The architecture was reviewed three times, before and after the first cut and after the core
+was drawn. This table keeps each finding with the case that fails, how much it matters, the fix
+or the reason there is none, and the test or run that covers it. Severity is *high* where the
+finding would fail a binding row, *medium* where it would eat a budget, and *low* where it costs
+margin only. Each figure names its run under "Runs" below. From run H on, the core is the drawn
+and extracted one and the other blocks are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +159,109 @@ on the schematic and name their run under "Runs" below.
      - As V5: CMP read NWIN + 3 edges after the request through a synchronising flop.
      - tests/tb_cal_sar.sv makes CMP unknown from the window's end until it resolves; 2.04 ns at
        ss_cold (run B).
+   * - D1
+     - The core's level ratio b/a was 3.1 % low, so the core alone capped HRR3 near 37 dB and
+       no timing calibration could lift it.
+     - high
+     - Both a-type resistors re-sized on the combined model library that every bench loads.
+     - Bench corelevels prints each slot's levels, b/a, the short-circuit current ratio, the
+       output conductance spread and one R1a strip's value; rows core_ratio, core_current and
+       core_gout. Old core: -3.13 %, -3.54 %, 0.43 % (run H0). Re-sized, extracted: within
+       0.102 %, 0.108 % and 0.046 % at every corner (run H). Met.
+   * - D2
+     - The b-node balance MIM rested on a scratch bench outside the project and made HRR3 worse.
+     - high
+     - MIM deleted. The drawn wiring still loads the node types out of ratio, so each b node
+       carries a 1.47 um square junction diode and the a switches are 5.4 um wide, both chosen
+       with the committed corehrr deck on the extracted netlist at every corner.
+     - Bench corehrr, rows core_hrr3, core_hrr5 and the same at twice the IF load: extracted,
+       with neither HRR3 46.3 to 48.4 dB, with both HRR3 59.6 to 63.9 dB and HRR5 58.3 to
+       64.4 dB, within 1.7 dB at twice the IF load (run H). Met.
+   * - D3
+     - The records blamed the clock chain for the reset-code HRR3.
+     - medium
+     - Design notes and the core layout page corrected: the core's ratio error set that floor.
+     - The core of that version alone read 36.70 dB with ideal pulses (run H0); bench hrr at the
+       reset codes on the re-sized core with the balanced clock trunk: HRR3 47.5 to 49.5 dB, HRR5
+       43.0 to 49.9 dB over the four corners (run J). Met.
+   * - D4
+     - The detector's residual left a parity pattern at ss_hot and a narrow p7 at ff_hot.
+     - high
+     - Wide EN and SEL switches, so that their on-resistance no longer rectifies the averager's
+       ripple, and the window opened on the fall of P_REF, where the even ripple harmonics
+       leave little. With equal pulses the detector reads odd and even lines within 0.03 LSB,
+       so the ss_hot pattern came from the clock chain's A and B lines (D3, bench pulses).
+     - Bench ddet: common residual within 0.06 LSB and spread within 0.04 LSB at every corner
+       (run B2). whole at ss_hot still ends with the odd pulses about 5 ps wider than the even
+       ones (3.57 ps rms) and ff_hot at 3.09 ps rms, and the trim search leaves 17 of 19
+       mismatch samples above 3 ps rms (3.16 to 10.15 ps; sample 9 stopped, its comparator
+       unresolved 2 ns after a window) (run J). The noise ratio and the static error
+       at 3 sigma stay open in ``signoff/pending`` (detector_budgets).
+   * - D5
+     - Power at tt rose above its 4.5 mW budget.
+     - medium
+     - Not fixed. The clock chain draws 4.31 mW of it (bench pulses), swdrv and the line about
+       1.9 mW. A smaller receiver, pgate and re-balanced swdrv reached 4.08 mW in bench pulses
+       but thinned the ff_hot gaps and was not run through bench mismatch, so it was not taken.
+     - whole at tt after DONE: 5.20 mW against 4.5 (limit 6 met) (run J). Open, listed in
+       ``signoff/pending`` (power_budget).
+   * - D6
+     - The CI verdict depended on the machine's load.
+     - high
+     - The longest benches start first, their steps are capped at 20 ps, and their time-outs
+       hold on a loaded machine.
+     - whole's time-out is 90 min and it finished at all four corners, and every row's outcome
+       in run J is a figure, not a time-out. ``.ci/run`` took 3,749 s against the 60 min
+       budget (run J). Open against the budget (``signoff/pending``, ci_time).
+   * - D7
+     - Lengthening R1a alone broke the equal output conductance.
+     - high
+     - Both a-type resistors sized together with the a switch (R1a 58.22 um, Rw_a 15.28 um).
+     - Bench corelevels' conductance spread 0.002 to 0.046 %, bench corehrr at the nominal and
+       twice the IF load within 2.6 dB of each other (run H). Met.
+   * - D8
+     - Two resistor width classes parted over the device corners.
+     - high
+     - Every resistor a 0.69 um strip, type b as two in parallel.
+     - Bench corelevels: ratio error 0.002 to 0.102 % over the four corners (run H). Met.
+   * - D9
+     - The sizing and the balance MIM came from the kit's per-device model files.
+     - high
+     - One library, the combined one. Bench corelevels prints one R1a strip's value (27.95 kohm
+       at tt), the MIM is deleted and the design notes' figures from the other files withdrawn.
+     - Run H. Met.
+   * - D10
+     - HRR5 sits below HRR3 with no named cause.
+     - medium
+     - Not traced. With the diode alone HRR5 peaked at a smaller b-node balance than HRR3, so the
+       types differ by more than a delay at 5 f_LO, and moving the node-to-node or the
+       line-to-node coupling to ground changed HRR5 at ss_hot by under 0.7 dB. The a switch
+       width, swept with the diode, brought both above 55 dB at every corner.
+     - Bench corebranch prints each type's node phase at 1, 3 and 5 f_LO, read by hand (no
+       row). HRR5 is 58.3 to 64.4 dB, below HRR3 at tt and ff_hot only (run H). The cause is
+       still not named.
+   * - D11
+     - The budget row contradicted itself.
+     - low
+     - One row: ratio and current ratio within 0.2 %, conductance within 0.1 %, HRR at least 55 dB
+       at the nominal and twice the IF load.
+     - Rows core_ratio, core_current, core_gout, core_hrr3, core_hrr5, core_hrr3_2x and
+       core_hrr5_2x in ``signoff/core.toml`` (run H). The type delay has no row: bench
+       corebranch's node phases do not track corehrr's HRR3.
 
 Runs
 ----
 
+- Run H0: ``signoff sim`` of benches corelevels and corehrr at tt on the schematic core of
+  commit 191a692, with a scratch configuration pointing at that file.
+- Run H: ``signoff run signoff/core.toml`` on commit 1af039a (the drawn core of this version;
+  run J repeats it).
+- Run B2: ``signoff sim signoff/cattail.toml ddet --corner C`` and ``... cmp --corner C`` at the
+  four corners on the detector of commit a88dc9b.
+- Run J: ``.ci/run`` on a fresh clone at commit 60fa250 with an empty HOME, 3,749 s. It ended
+  SIGNOFF FAIL for ``signoff/cattail.toml`` only because its pending rows still described the
+  earlier rehearsal and the reversed-trim-bus fault was no longer caught by hrr5_raw; the next
+  commit mends both, with no change to the circuits or benches.
 - Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs
   ``signoff run`` on ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both,
   2,372 s; an earlier rehearsal of the same circuit at commit 54e67fe gave the same figures in
