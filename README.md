@@ -27,61 +27,67 @@ from a windowed duty-cycle detector and a StrongARM comparator.
 
 ## Results
 
-These figures are on the schematic core with the MIM trim, from one `signoff run` of each
-configuration in a CI rehearsal (`.ci/run` on a fresh clone at commit 7d49981, 2,372 s), unless
-a row names another run. They describe that version, not this one: the core is now drawn and
-every bench simulates its extracted netlist, the trim is a varactor bank, and the comparator no
-longer remembers its last decision. The figures of this version that were run stand in
-`signoff/pending`, `doc/core-layout.md` and `doc/design-notes.md`, each with its run. Every row not met, and every part not built, stands in
-`signoff/pending`, which CI prints.
+These figures come from one `signoff run` of each configuration in a CI rehearsal (`.ci/run` on
+a fresh clone at commit 60fa250, 3,749 s, run J of `doc/design_review.rst`). Every mixer bench
+simulates the drawn core's extracted netlist (capacitance only) with the other blocks from their
+schematics, and the core's own benches run on the extracted core alone. Every row not met, and
+every part not built, stands in `signoff/pending`, which CI prints.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit or budget | bench |
 |---|---|---|---|---|---|---|
-| conversion loss at 10 MHz IF (dB) | 22.80 | 23.11 | 23.39 | 22.70 | at most 25 | conv |
-| IF 3-dB bandwidth into 0.15 pF differential (MHz) | 214.3 | 171.9 | 157.7 | 273.6 | at least 100 | ifbw |
-| same, core alone (MHz) | 214.5 | 172.0 | 159.5 | 272.5 | at least 100, extracted | corebw |
-| IM3 at 0.1 Vpp per tone at the IF (dBc) | -81.1 | -75.1 | -70.7 | -78.5 | at most -50 | im3 |
-| lowest live branch node at that level (V) | +0.041 | +0.049 | +0.055 | +0.035 | budget +0.1, not met | im3 |
-| HRR3 at the reset codes (dB) | 42.1 | 37.5 | 38.3 | 46.8 | | hrr |
-| HRR5 at the reset codes (dB) | 42.3 | 42.1 | 43.6 | 41.1 | at least 34 | hrr |
-| start-up, worst of eight cases (ns) | 12.7 | 13.0 | 13.0 | 12.6 | at most 100 | startup |
-| whole from reset: CAL_OK | 1 | 1 | 1 | 0 | 1 | whole |
-| same: pulse widths rms after the search (ps) | 2.22 | 3.63 | 3.45 | 4.94 | budget 3 | whole |
-| same: HRR3 with the searched codes (dB) | 46.2 | 38.9 | 39.4 | 55.6 | at least 34 once valid | whole |
-| same: wanted over image, worst tone (dB) | 72.9 | | | | at least 30 once valid | whole |
-| same: supply power after DONE (mW) | 4.39 | 3.52 | 3.64 | 5.42 | at most 6 at tt | whole |
+| conversion loss at 10 MHz IF (dB) | 22.28 | 22.53 | 22.39 | 22.31 | at most 25 | conv |
+| IF 3-dB bandwidth into 0.15 pF differential (MHz) | 195.8 | 156.2 | 146.1 | 245.8 | at least 100 | ifbw |
+| same, core alone (MHz) | 192.7 | 156.2 | 144.7 | 242.4 | at least 100 | corebw |
+| IM3 at 0.1 Vpp per tone at the IF (dBc) | -78.0 | -74.2 | -69.5 | -73.6 | at most -50 | im3 |
+| lowest live branch node at that level (V) | +0.035 | +0.046 | +0.039 | +0.030 | budget +0.1, not met | im3 |
+| HRR3 at the reset codes (dB) | 49.5 | 48.8 | 48.6 | 47.5 | | hrr |
+| HRR5 at the reset codes (dB) | 47.5 | 49.9 | 47.9 | 43.0 | at least 34, target 40 | hrr |
+| start-up, worst of eight cases (ns) | 12.9 | 13.2 | 13.2 | 12.7 | at most 100 | startup |
+| B lines' mean duty against A lines' (ps) | 0.08 | 0.77 | 0.22 | 0.07 | at most 1.5 | pulses |
+| switch-gate edge, 10-90 % (ps) | 54.0 | 72.4 | 70.1 | 51.3 | budget 60, not met | pulses |
+| whole from reset: CAL_OK | 1 | 1 | 1 | 1 | 1 | whole |
+| same: pulse widths rms after the search (ps) | 2.07 | 2.78 | 3.57 | 3.09 | budget 3 | whole |
+| same: HRR3 with the searched codes (dB) | 53.1 | 52.3 | 50.2 | 58.8 | at least 34 once valid | whole |
+| same: wanted over image, worst tone (dB) | 62.5 | 58.3 | | | at least 30 once valid | whole |
+| same: supply power after DONE (mW) | 5.20 | 4.11 | 4.28 | 6.62 | at most 6 at tt, budget 4.5 | whole |
 
-HRR5 is read at 20 MHz IF in the same record as HRR3 (doc/design-notes.md, mixer benches). The
-whole circuit calibrates in 320 clock cycles (DONE at 1,071 ns at every corner). At tt the
-search leaves the widths within 2.22 ps rms, so whole prints the sideband and the calibrated
-HRR3 and the rows function_tt, hrr3_cal and power are met there. At ss_cold and ss_hot the
-residuals are the trim's rounding at an LSB of 8.76 and 7.92 ps, and at ff_hot the search ends
-with CAL_OK 0, so whole withholds those figures and the rows function and hrr3_cal stay open
-(doc/design-notes.md, whole-circuit bench). The calibration logic's reset test finds no unknown
+The calibration is valid at tt and ss_cold, so the rows function, function_tt, hrr3_cal and power
+are met there. At ss_hot and ff_hot the search ends with CAL_OK 1 but leaves the widths just above
+the 3 ps rms residual budget, so whole withholds the calibrated figures there, although HRR3 with
+the searched codes is 50.2 and 58.8 dB. The calibration logic's reset test finds no unknown
 output, and through the OpenROAD flow it routes with no violation, with +0.071 ns of setup and
 +0.109 ns of hold slack at the slow and fast corners with a 5 % derate (benches logic and flow).
 
-The trim's bench, `signoff sim signoff/cattail.toml trim --corner C` on this version:
+The switching core alone, `signoff run signoff/core.toml` in the same rehearsal:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| level ratio b/a against 1+sqrt2 (%) | 0.002 | 0.033 | 0.024 | 0.102 | at most 0.2 |
+| short-circuit current ratio against 1+sqrt2 (%) | 0.002 | 0.051 | 0.073 | 0.108 | at most 0.2 |
+| output conductance spread over the slots (%) | 0.002 | 0.020 | 0.046 | 0.008 | at most 0.1 |
+| HRR3 with ideal pulses, nominal IF load (dB) | 63.9 | 62.2 | 59.6 | 60.1 | at least 55 |
+| HRR5 with ideal pulses, nominal IF load (dB) | 59.2 | 64.4 | 62.1 | 58.3 | at least 55 |
+
+The drawn core is 156.3 x 103.6 um (16,259 um^2 as sign-off reads it), DRC clean and LVS
+matched (`doc/core-layout.md`).
+
+Over 20 fixed-seed mismatch samples at tt and 1.62 V (bench mismatch, same rehearsal), the 19
+samples that ran reach HRR3 of 32.9 to 46.6 dB after the search, all above 30 dB, in 441 to 519 s
+each. Sample 9 stops because the comparator has not resolved 2 ns after one of its windows, and
+17 of the 19 leave the widths above the 3 ps rms budget, so the row hrr3_mismatch stays open.
+
+The detector's bench is run outside sign-off, since no row reads it. Its figures, from
+`signoff sim signoff/cattail.toml ddet --corner C` on the detector of commit a88dc9b:
 
 | figure | tt | ss_cold | ss_hot | ff_hot | budget |
 |---|---|---|---|---|---|
-| LSB (ps) | 4.75 | 8.76 | 7.92 | 3.01 | about 5 at tt, at most 10 at ss_cold, at least 3.6 at ff_hot |
-| range, code 0 to 15 (ps) | 71.2 | 131.4 | 118.8 | 45.1 | |
-| pulse end against pulse start moved by the trim | 0.983 | 1.008 | 0.983 | 0.954 | |
+| output per LSB of 5 ps width (mV) | 0.525 | 0.393 | 0.366 | 0.696 | |
+| residual after the step-1 correction, mean over the lines, direct / exchanged (LSB) | +0.006 / +0.005 | +0.050 / +0.045 | +0.053 / +0.043 | -0.057 / -0.056 | 0.1 |
+| residual spread over the lines, direct / exchanged (LSB) | 0.031 / 0.022 | 0.018 / 0.021 | 0.029 / 0.032 | 0.035 / 0.015 | 0.15 |
+| strobe path and comparator for 0.5 LSB (ns) | 1.24 | 2.44 | 1.84 | 0.85 | about 2.5 at ss_cold |
 
-The detector's bench is run outside sign-off, since no row reads it. Its figures, from
-`signoff sim signoff/cattail.toml ddet --corner C` on the detector of this version:
-
-| figure | tt | ss_cold | ff_hot | budget |
-|---|---|---|---|---|
-| output per LSB of 5 ps width (mV) | 0.519 | 0.388 | 0.687 | |
-| residual after the step-1 correction, mean over the lines, direct / exchanged (LSB) | -0.062 / -0.061 | 0.038 / 0.034 | -0.217 / -0.206 | 0.1 |
-| residual spread over the lines, direct / exchanged (LSB) | 0.059 / 0.029 | 0.022 / 0.012 | 0.156 / 0.078 | 0.15 |
-| error of an 8-LSB code step after three cycles (LSB) | -0.010 | -0.028 | -0.009 | 0.25 |
-| strobe path and comparator for 0.5 LSB (ns) | 1.01 | 2.04 | 0.69 | about 4.8 at ss_cold |
-
-The whole circuit has 903 MOSFETs (`python3 bench/mosfets.py`) and simulates 1,313 ns, which
-took 26.9 min on one thread at tt alone on the machine.
+The whole circuit has 1,011 MOSFETs (`python3 bench/mosfets.py`) and simulates 1,313 ns, which
+took 55 min on one thread at tt with seven other simulations on the machine.
 
 ## Use
 
@@ -96,6 +102,7 @@ sky130hd, and Python 3. `make test` installs the pinned Python packages of `requ
 | `make test` | measurement code and calibration-logic tests (pytest) |
 | `make whole` | the whole circuit from reset at typical, with its figures |
 | `make layout` | draws the switching core into `build/layout/core.gds` (Magic) |
+| `make layout-plot` | draws the layout picture `doc/core-layout.png` from the GDS (KLayout) |
 | `make signoff` | every check of `signoff/cattail.toml` and `signoff/core.toml` |
 | `make sweep-corners` | every mixer bench but whole at the four corners, into `doc/sweeps/` |
 | `make sweep-cload` | hrr at the nominal and twice the IF load, into `doc/sweeps/` |
