@@ -633,3 +633,16 @@ rms after, 5.7 to 16.9 before) but left HRR3 within about 1.5 dB of its reset-co
 to 37.9 dB in samples 1 to 12). Cause: the core of that version capped HRR3 near 37 dB with
 ideal pulses (core section, the level ratio note); the 62 dB once given here for the core came
 from the withdrawn scratch bench. Fix: the re-sized core.
+
+**With the re-sized core, the balanced trunk and the detector fix, the search still leaves the
+widths just above 3 ps rms at ss_hot and ff_hot (CI rehearsal on commit 60fa250).** whole ended
+with CAL_OK 1 at every corner and widths of 2.07, 2.78, 3.57 and 3.09 ps rms at tt, ss_cold,
+ss_hot and ff_hot, HRR3 with the searched codes 53.1, 52.3, 50.2 and 58.8 dB. At ss_hot the odd
+pulses end 397 to 403 ps wide and the even ones 391 to 396 ps, although bench pulses puts the A
+and B lines' duties within 0.22 ps there at the reset codes and bench ddet reads odd and even
+lines alike with ideal pulses. The detector reads a pulse's area while the widths are measured
+at vdd/2, so a shape difference between the odd and even pulses would show this way; not traced
+yet. The trim search on 19 mismatch samples at 1.62 V left 17 above 3 ps rms (3.16 to
+10.15 ps) with the comparator threshold at -4.19 to +3.44 mV, and sample 9 stopped because the
+comparator had not resolved 2 ns after a window whose input was near its threshold.
+
