@@ -13,8 +13,9 @@ set kind(a) {w 0.69 strips 1 r1 58.22 rw 15.28 sw 5.4}
 set kind(b) {w 0.69 strips 2 r1 36.38 rw 23.90 sw 8.0}
 set strip_w 0.69
 set strip_gap 0.48
-set r1_max 58.22
-set rw_max 23.90
+# longest strip of each role, from the two types
+set r1_max [expr {max([dict get $kind(a) r1], [dict get $kind(b) r1])}]
+set rw_max [expr {max([dict get $kind(a) rw], [dict get $kind(b) rw])}]
 set balance_side 1.47
 
 # ---- branch types, RF pin per slot, array order
