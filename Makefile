@@ -84,11 +84,15 @@ build/sweeps/crossings-%.txt: build/layout/core.gds
 # Bench whole, the full transistor calibration, and the trim search on the same 20 mismatch
 # samples at 1.62 V, recorded side by side in doc/sweeps/. Both carry whole's planted skew
 # (plant=1), so that their codes compare line by line. It takes hours: not part of CI.
+# SWEEP_SAMPLES runs the first samples alone; the record lists the rest as not run.
+SWEEP_SAMPLES ?= 20
+SWEEP_JOBS ?= 2
+
 sweep-mismatch: layout
 	mkdir -p doc/sweeps
-	-$(SIGNOFF) sim signoff/cattail.toml mismatch whole --corner tt --samples 20 \
-	  --at vdd=1.62 --at plant=1 -j 2
-	$(PYTHON) bench/sweep_mismatch.py make sweep-mismatch
+	-$(SIGNOFF) sim signoff/cattail.toml mismatch whole --corner tt --samples $(SWEEP_SAMPLES) \
+	  --at vdd=1.62 --at plant=1 -j $(SWEEP_JOBS)
+	$(PYTHON) bench/sweep_mismatch.py make sweep-mismatch SWEEP_SAMPLES=$(SWEEP_SAMPLES) SWEEP_JOBS=$(SWEEP_JOBS)
 
 clean:
 	rm -rf build

@@ -39,11 +39,16 @@ PULSES_START = 15e-9
 
 # Wait 7 LO periods after the pulses start before the first window and 4 after each change of
 # SEL or code (cal_sar.sv's INIT_SETTLE and SETTLE_SEL), 1 after an exchange alone, and hold
-# STRB 3 ns past the window's end for the comparator.
+# STRB 2 ns past the window's end for the comparator.
 SETTLE_FIRST = 7
 SETTLE = 4
 SETTLE_CHOP = 1
 WINDOW = 2
+
+# Read CMP 2 ns after the window, earlier than the logic, which reads it 2.4 LO periods after.
+# Holding STRB that long slowed a sample from 305 to 540 s. A comparator still undecided at
+# 2 ns has X - Y within a fraction of an LSB of its threshold, so that reading is counted and
+# left out of the threshold's bracket instead of stopping the sample.
 RESOLVE = 2e-9
 EDGE = 30e-12
 
@@ -284,7 +289,7 @@ def value_at(t, y, when):
 
 
 def strobe_reading(t, v, vdd, w):
-    """X - Y at the strobe and the comparator's answer for one window."""
+    """X - Y at the strobe and the comparator's answer for one window (None if undecided)."""
     rises, _ = whole.crossings(t, v["v(xdut.stb)"], vdd / 2)
     # The window flops close it about 0.4 ns after the planned edge.
     near = rises[(rises > w.closes - 0.2e-9) & (rises < w.closes + 1.0e-9)]
@@ -296,8 +301,7 @@ def strobe_reading(t, v, vdd, w):
     cm = value_at(t, 0.5 * (v["v(xdut.x)"] + v["v(xdut.y)"]), at)
     out = value_at(t, v["v(cmp)"], w.strb_fall - 50e-12)
     if 0.2 * vdd < out < 0.8 * vdd:
-        raise m.MeasureError(f"CMP at {out:.3f} V {RESOLVE * 1e9:.1f} ns after the window on "
-                             f"p{w.pulse} closed: not resolved")
+        return xy, cm, None
     return xy, cm, int(out > vdd / 2)
 
 
@@ -323,7 +327,10 @@ def per_bit(at0, at8, at15):
 
 
 def bracket(pairs):
-    """Comparator threshold from (X - Y, CMP) pairs: middle of the tightest bracket."""
+    """Comparator threshold from (X - Y, CMP) pairs: ends of the tightest bracket.
+
+    An undecided answer (None) is left out.
+    """
     low = max((xy for xy, c in pairs if c == 0), default=None)
     high = min((xy for xy, c in pairs if c == 1), default=None)
     return low, high
@@ -363,8 +370,9 @@ def states_figures(v, vdd, windows):
         xy, cm, out = strobe_reading(t, v, vdd, w)
         wk = width_of[tuple(w.codes)]
         readings.append((w, xy, cm, out, (wk[w.pulse] - np.mean(wk)) * 1e12))
+        answer = "undecided" if out is None else out
         say(f"window p{w.pulse} chop {w.chop} codes {w.codes[3]}/{w.codes[0]}: X-Y {xy * 1e3:+.3f} mV, "
-            f"CMP {out}, width - mean {readings[-1][4]:+.2f} ps")
+            f"CMP {answer}, width - mean {readings[-1][4]:+.2f} ps")
 
     # gain per exchange state from the p3 pair at two codes
     direct = [r for r in readings if r[0].pulse == 3 and r[0].chop == 0]
@@ -396,8 +404,9 @@ def states_figures(v, vdd, windows):
         sign = -1.0 if w.chop else 1.0
         figures["static_error"].append({"pulse": w.pulse, "chop": w.chop,
                                         "error_ps": (xy - cmp_offset) / gain[w.chop] - sign * dw})
+    undecided = sum(r[3] is None for r in readings)
     return figures, dict(hrr3_raw=hrr3_raw, width8=width8, gain=gain, cmp_offset=cmp_offset,
-                         bracket=high_xy - low_xy, common=common)
+                         bracket=high_xy - low_xy, common=common, undecided=undecided)
 
 
 
@@ -489,6 +498,7 @@ def main():
     print(f"gain_exchanged_mv_ps = {gain[1] * 1e3:.5f}")
     print(f"cmp_offset_mv = {cmp_offset * 1e3:.4f}")
     print(f"cmp_bracket_mv = {first['bracket'] * 1e3:.4f}")
+    print(f"cmp_undecided = {first['undecided']}")
     if check_low is not None and check_high is not None:
         print(f"cmp_check_mv = {0.5 * (check_low + check_high) * 1e3:.4f}")
     for entry in figures["static_error"]:
