@@ -90,7 +90,7 @@ SWEEP_JOBS ?= 2
 
 sweep-mismatch: layout
 	mkdir -p doc/sweeps
-	-$(SIGNOFF) sim signoff/cattail.toml mismatch whole --corner tt --samples $(SWEEP_SAMPLES) \
+	-$(SIGNOFF) sim signoff/sweep-mismatch.toml whole mismatch --corner tt --samples $(SWEEP_SAMPLES) \
 	  --at vdd=1.62 --at plant=1 -j $(SWEEP_JOBS)
 	$(PYTHON) bench/sweep_mismatch.py make sweep-mismatch SWEEP_SAMPLES=$(SWEEP_SAMPLES) SWEEP_JOBS=$(SWEEP_JOBS)
 

@@ -5,7 +5,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLES = 20
-RUNS = os.path.join(ROOT, "build/signoff/cattail.sim.mismatch+whole/spec")
+RUNS = os.path.join(ROOT, "build/signoff/sweep-mismatch.sim.whole+mismatch/spec")
 POINT = "tt_plant_1.0_vdd_1.62_sample_{seed}"
 
 
