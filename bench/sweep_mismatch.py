@@ -6,14 +6,15 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLES = 20
 RUNS = os.path.join(ROOT, "build/signoff/sweep-mismatch.sim.whole+mismatch/spec")
-POINT = "tt_plant_1.0_vdd_1.62_sample_{seed}"
+POINT = "tt_plant_1.0_vdd_1.62"
 
 
 def figures(bench, seed):
-    """{name: value} printed by one run, or the reason there are none."""
-    log = os.path.join(RUNS, bench, POINT.format(seed=seed), "command.log")
+    """{name: value} printed by one run (seed None: without mismatch), or the reason there are none."""
+    point = POINT if seed is None else f"{POINT}_sample_{seed}"
+    log = os.path.join(RUNS, bench, point, "command.log")
     if not os.path.exists(log):
-        return f"no run ({os.path.relpath(log, ROOT)} missing)"
+        return "not run"
     found = dict(re.findall(r"^(\w+) = (\S+)$", open(log).read(), re.M))
     if not found:
         lines = open(log).read().strip().splitlines()
@@ -27,9 +28,10 @@ def codes(found):
 
 def main(command):
     rows = [f"Made by `{command}`: bench whole (the full transistor calibration) and bench",
-            "mismatch (the trim search on the model) on the same 20 samples at tt and 1.62 V, both",
-            "with bench whole's planted skew on line 3, so that the codes compare line by line.",
-            "whole's HRR3 is its hrr3_searched_db (printed whatever CAL_OK says).",
+            f"mismatch (the trim search on the model) on the same mismatch samples (1 to {SAMPLES}) at tt",
+            "and 1.62 V, both with bench whole's planted skew on line 3, so that the codes compare",
+            "line by line. whole's HRR3 is its hrr3_searched_db (printed whatever CAL_OK says). A",
+            "sample that was not run says so.",
             "",
             "| sample | whole codes | whole CAL_OK | whole HRR3 (dB) | search codes | search CAL_OK "
             "| search HRR3 (dB) | largest code difference |",
@@ -51,6 +53,14 @@ def main(command):
             difference = ""
         rows.append(f"| {seed} | " + " | ".join(cells + [difference]) + " |")
         print(f"sweep-mismatch: sample {seed} recorded", file=sys.stderr)
+    # whole without mismatch at the same supply and plant
+    nominal = figures("whole", None)
+    if isinstance(nominal, str):
+        rows += ["", f"whole without mismatch: {nominal}"]
+    else:
+        rows += ["", f"whole without mismatch: codes {codes(nominal)}, CAL_OK {nominal.get('cal_ok', '?')}, "
+                 f"HRR3 {nominal.get('hrr3_searched_db', '?')} dB, widths {nominal.get('width_rms_ps', '?')} ps rms"]
+
     out = os.path.join(ROOT, "doc/sweeps/mismatch.txt")
     with open(out, "w") as handle:
         handle.write("\n".join(rows) + "\n")
