@@ -238,8 +238,13 @@ and extracted one and the other blocks are schematic.
        line-to-node coupling to ground changed HRR5 at ss_hot by under 0.7 dB. The a switch
        width, swept with the diode, brought both above 55 dB at every corner.
      - Bench corebranch prints each type's node phase at 1, 3 and 5 f_LO, read by hand (no
-       row). HRR5 is 58.3 to 64.4 dB, below HRR3 at tt and ff_hot only (run H). The cause is
-       still not named.
+       row); ``signoff sim`` now refuses it, since its deck has no supply. HRR5 is 58.3 to
+       64.4 dB, below HRR3 at tt and ff_hot only (run H). The same core without its extracted
+       capacitances (the schematic, sized for them) reads HRR3 48.3 and HRR5 50.7 dB at tt, 51.5
+       and 53.9 dB at ff_hot (run M): HRR5 above HRR3, as a level error between the types would
+       put it. The split the review asks for (the kit resistors with and without their end
+       capacitances) is not run, and the cause is still not named. Open in
+       ``signoff/pending`` (review_d10).
    * - D11
      - The budget row contradicted itself.
      - low
@@ -262,6 +267,8 @@ Runs
   SIGNOFF FAIL for ``signoff/cattail.toml`` only because its pending rows still described the
   earlier rehearsal and the reversed-trim-bus fault was no longer caught by hrr5_raw; the next
   commit mends both, with no change to the circuits or benches.
+- Run M: ``signoff sim signoff/core.toml corehrr --corner tt,ff_hot --schematic`` on commit
+  9e14911 (the core of run H, without its extracted capacitances).
 - Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs
   ``signoff run`` on ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both,
   2,372 s; an earlier rehearsal of the same circuit at commit 54e67fe gave the same figures in
