@@ -268,7 +268,7 @@ Runs
   earlier rehearsal and the reversed-trim-bus fault was no longer caught by hrr5_raw; the next
   commit mends both, with no change to the circuits or benches.
 - Run M: ``signoff sim signoff/core.toml corehrr --corner tt,ff_hot --schematic`` on commit
-  9e14911 (the core of run H, without its extracted capacitances).
+  39a7636 (the core of run H, without its extracted capacitances).
 - Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs
   ``signoff run`` on ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both,
   2,372 s; an earlier rehearsal of the same circuit at commit 54e67fe gave the same figures in
