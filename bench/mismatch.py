@@ -46,9 +46,9 @@ SETTLE_CHOP = 1
 WINDOW = 2
 
 # Read CMP 2 ns after the window, earlier than the logic, which reads it 2.4 LO periods after.
-# Holding STRB that long slowed a sample from 305 to 540 s. A comparator still undecided at
-# 2 ns has X - Y within a fraction of an LSB of its threshold, so that reading is counted and
-# left out of the threshold's bracket instead of stopping the sample.
+# Holding STRB that long took sample 9's first analysis from 449 to 540 s. A comparator still
+# undecided at 2 ns has X - Y within a fraction of an LSB of its threshold, so that reading is
+# counted and left out of the threshold's bracket instead of stopping the sample.
 RESOLVE = 2e-9
 EDGE = 30e-12
 

@@ -67,7 +67,10 @@ and extracted one and the other blocks are schematic.
      - Untrimmable parts budgeted (1.5 ps sigma each), HRR3 split redone with 3 ps rms.
      - Row hrr3_mismatch (bench mismatch). Run G: HRR3 after the search at least 31.3 dB in
        samples 1 to 12, but within about 1.5 dB of the reset-code value while the widths fall
-       to 1.6 to 10.1 ps rms, so a part of the error the widths cannot see remains. Open.
+       to 1.6 to 10.1 ps rms, so a part of the error the widths cannot see remains. On the
+       re-sized core every one of the 20 samples reaches 32.9 to 46.6 dB after the search (run
+       K). Met; the widths stay above 3 ps rms in 18 samples (``signoff/pending``,
+       calibration_residual).
    * - R8
      - A stopped clock, a runt edge or a metastable retimer restarted counter B at the wrong
        phase.
@@ -116,7 +119,10 @@ and extracted one and the other blocks are schematic.
      - Bench mismatch drives one libngspice run of one netlist a sample, with the drive
        sources in bench logic's instance order. Built; in run G its 20 samples ran (HRR3 after
        the search 31.3 to 37.9 dB in samples 1 to 12). Whether a mismatch sample is the same
-       silicon in whole and in bench mismatch is not checked device by device.
+       silicon in whole and in bench mismatch is not checked device by device. In samples 1 to
+       6 whole's own calibration and the trim search agree within 1 LSB a line in five, and by
+       3 LSB on one line in sample 2, where both end with CAL_OK 0 (run L); samples 7 to 20 are
+       not run.
    * - V4
      - The budgets of decisions, simulated time, devices and run time did not add up.
      - medium
@@ -193,10 +199,13 @@ and extracted one and the other blocks are schematic.
        so the ss_hot pattern came from the clock chain's A and B lines (D3, bench pulses).
      - Bench ddet: common residual within 0.06 LSB and spread within 0.04 LSB at every corner
        (run B2). whole at ss_hot still ends with the odd pulses about 5 ps wider than the even
-       ones (3.57 ps rms) and ff_hot at 3.09 ps rms, and the trim search leaves 17 of 19
-       mismatch samples above 3 ps rms (3.16 to 10.15 ps; sample 9 stopped, its comparator
-       unresolved 2 ns after a window) (run J). The noise ratio and the static error
-       at 3 sigma stay open in ``signoff/pending`` (detector_budgets).
+       ones (3.57 ps rms) and ff_hot at 3.09 ps rms (runs J and K). At ss_hot the searched
+       pulses share an error of about half an LSB in the sense in which the step-1 offset
+       enters each step, which fits that offset's half-LSB resolution (design notes, read from
+       run J's record). The trim search leaves 18 of 20 mismatch samples above 3 ps rms (run K;
+       sample 9, whose comparator had not decided 2 ns after one window, now leaves that read
+       out of the threshold's bracket). The noise ratio and the static error at 3 sigma stay
+       open in ``signoff/pending`` (detector_budgets).
    * - D5
      - Power at tt rose above its 4.5 mW budget.
      - medium
@@ -211,8 +220,9 @@ and extracted one and the other blocks are schematic.
      - The longest benches start first, their steps are capped at 20 ps, and their time-outs
        hold on a loaded machine.
      - whole's time-out is 90 min and it finished at all four corners, and every row's outcome
-       in run J is a figure, not a time-out. ``.ci/run`` took 3,749 s against the 60 min
-       budget (run J). Open against the budget (``signoff/pending``, ci_time).
+       in runs J and K is a figure, not a time-out. ``.ci/run`` took 3,749 s (run J) and 4,352 s
+       (run K, whole at ff_hot 64 min) against the 60 min budget. Open against the budget
+       (``signoff/pending``, ci_time).
    * - D7
      - Lengthening R1a alone broke the equal output conductance.
      - high
@@ -267,6 +277,12 @@ Runs
   SIGNOFF FAIL for ``signoff/cattail.toml`` only because its pending rows still described the
   earlier rehearsal and the reversed-trim-bus fault was no longer caught by hrr5_raw; the next
   commit mends both, with no change to the circuits or benches.
+- Run K: ``.ci/run`` on a fresh clone at commit e0d1205 with an empty HOME, 4,352 s: SIGNOFF
+  OPEN for ``signoff/cattail.toml`` (open: function and hrr3_cal at ss_hot and ff_hot,
+  model_cl, logic_bench) and SIGNOFF PASS for ``signoff/core.toml``. Its circuits are those of
+  run J; bench mismatch counts an undecided comparator, and the trim rows are new.
+- Run L: ``make sweep-mismatch SWEEP_SAMPLES=6 SWEEP_JOBS=8``, simulated on commit 9e14911 and
+  recorded in ``doc/sweeps/mismatch.txt`` by the script of commit 39a7636.
 - Run M: ``signoff sim signoff/core.toml corehrr --corner tt,ff_hot --schematic`` on commit
   39a7636 (the core of run H, without its extracted capacitances).
 - Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs

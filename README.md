@@ -28,7 +28,7 @@ from a windowed duty-cycle detector and a StrongARM comparator.
 ## Results
 
 These figures come from one `signoff run` of each configuration in a CI rehearsal (`.ci/run` on
-a fresh clone at commit 60fa250, 3,749 s, run J of `doc/design_review.rst`). Every mixer bench
+a fresh clone at commit e0d1205, 4,352 s, run K of `doc/design_review.rst`). Every mixer bench
 simulates the drawn core's extracted netlist (capacitance only) with the other blocks from their
 schematics, and the core's own benches run on the extracted core alone. Every row not met, and
 every part not built, stands in `signoff/pending`, which CI prints.
@@ -45,6 +45,8 @@ every part not built, stands in `signoff/pending`, which CI prints.
 | start-up, worst of eight cases (ns) | 12.9 | 13.2 | 13.2 | 12.7 | at most 100 | startup |
 | B lines' mean duty against A lines' (ps) | 0.08 | 0.77 | 0.22 | 0.07 | at most 1.5 | pulses |
 | switch-gate edge, 10-90 % (ps) | 54.0 | 72.4 | 70.1 | 51.3 | budget 60, not met | pulses |
+| trim step, mean over the 15 code steps (ps) | 4.74 | 5.73 | 6.15 | 4.40 | 3.6 to 10 | trim |
+| trim monotonic in every code step (1 if so) | 1 | 1 | 1 | 1 | 1 | trim |
 | whole from reset: CAL_OK | 1 | 1 | 1 | 1 | 1 | whole |
 | same: pulse widths rms after the search (ps) | 2.07 | 2.78 | 3.57 | 3.09 | budget 3 | whole |
 | same: HRR3 with the searched codes (dB) | 53.1 | 52.3 | 50.2 | 58.8 | at least 34 once valid | whole |
@@ -71,10 +73,12 @@ The switching core alone, `signoff run signoff/core.toml` in the same rehearsal:
 The drawn core is 156.3 x 103.6 um (16,259 um^2 as sign-off reads it), DRC clean and LVS
 matched (`doc/core-layout.md`).
 
-Over 20 fixed-seed mismatch samples at tt and 1.62 V (bench mismatch, same rehearsal), the 19
-samples that ran reach HRR3 of 32.9 to 46.6 dB after the search, all above 30 dB, in 441 to 519 s
-each. Sample 9 stops because the comparator has not resolved 2 ns after one of its windows, and
-17 of the 19 leave the widths above the 3 ps rms budget, so the row hrr3_mismatch stays open.
+Over 20 fixed-seed mismatch samples at tt and 1.62 V (bench mismatch, same rehearsal), every
+sample reaches HRR3 of 32.9 to 46.6 dB after the search, above 30 dB, in 439 to 487 s each, so
+the row hrr3_mismatch is met. 18 of the 20 leave the widths above the 3 ps rms budget and 11
+end with CAL_OK 0 (`signoff/pending`, calibration_residual). `make sweep-mismatch` has run the
+whole circuit's own calibration on samples 1 to 6 beside the search (`doc/sweeps/mismatch.txt`):
+the two searches' codes agree within 1 LSB a line in five of them.
 
 The detector's bench is run outside sign-off, since no row reads it. Its figures, from
 `signoff sim signoff/cattail.toml ddet --corner C` on the detector of commit a88dc9b:
@@ -87,7 +91,8 @@ The detector's bench is run outside sign-off, since no row reads it. Its figures
 | strobe path and comparator for 0.5 LSB (ns) | 1.24 | 2.44 | 1.84 | 0.85 | about 2.5 at ss_cold |
 
 The whole circuit has 1,011 MOSFETs (`python3 bench/mosfets.py`) and simulates 1,313 ns, which
-took 55 min on one thread at tt with seven other simulations on the machine.
+took 45 to 64 min on one thread at the four corners in the same rehearsal, beside the other
+benches.
 
 ## Use
 
