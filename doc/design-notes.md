@@ -489,9 +489,10 @@ commit 60fa250).** The window on p5 at code 15 left X - Y at -1.04 mV, about 0.1
 threshold, and CMP crossed mid-supply 1.2 ns after the strobe, just as the bench read it. The
 logic reads CMP 2.4 LO periods after the window closes, where it had long decided. Holding STRB
 until the logic's read lengthened the first analysis from 263 to 329 ns and its run from 449 to
-540 s (sample 9, beside other runs on this machine), so the bench keeps its 2 ns read. Fix: an undecided answer is counted (cmp_undecided) and left out of
-the threshold's bracket; the search uses X - Y alone. Sample 9 then ran in 703 s with CAL_OK 1
-and HRR3 35.7 dB after the search (36.3 dB before), its threshold bracket -1.10 to -0.83 mV.
+540 s (sample 9, beside other runs on this machine), so the bench keeps its 2 ns read. Fix: an
+undecided answer is counted (cmp_undecided) and left out of the threshold's bracket; the search
+uses X - Y alone. In the CI rehearsal on commit e0d1205 sample 9 ran in 473 s with CAL_OK 1 and
+HRR3 35.7 dB after the search (36.3 dB before), its threshold bracket -1.10 to -0.83 mV.
 
 ## whole-circuit bench
 
@@ -655,19 +656,20 @@ yet. The trim search on 19 mismatch samples at 1.62 V left 17 above 3 ps rms (3.
 10.15 ps) with the comparator threshold at -4.19 to +3.44 mV, and sample 9 stopped because the
 comparator had not resolved 2 ns after a window whose input was near its threshold.
 
-**At ss_hot the searched lines carry one common error of about half an LSB (whole's record in
-the CI rehearsal on commit 60fa250).** Each step sets one pulse whose other edge is already
-final, so rounding alone would leave every searched pulse within half an LSB (3.1 ps at ss_hot)
-of the mean. p1 ends 5.5 ps wide, p4 5.9 ps narrow and p5 4.0 ps wide. Taken in the sense in
-which the step-1 offset enters each step (opposite for exchanged and for end-moving steps), the
-six searched pulses lie 1.0 to 5.9 ps on one side, 3.6 ps (0.58 LSB) on average. The offset that
-step 1 measures is a whole number of half LSBs, from two searches that each round, so it can be
-wrong by up to half an LSB, and that error reaches every later step. The input duty error adds a
-position error between the two counters: bench pulses at ss_hot (reset codes, CKP at 49.5 %)
-has the odd pulses 9.4 ps wider than the even ones while the lines' duties agree within 0.22 ps,
-and the trim can move counter B's lines against A's only in whole LSBs. At ff_hot the forward
-steps of lines 6, 1 and 4 end 3.8 to 5.1 ps on one side and the three end-moving steps within
-1.4 ps, which a common offset error alone does not explain; not traced yet. Not fixed: a finer offset estimate
-(a second exchanged pair, for example) costs eight decisions, about 0.24 us of calibration
-already over its budget, and a finer trim meets the 3.6 ps floor at ff_hot (4.40 ps now).
+**At ss_hot the searched lines carry one common error of about half an LSB (whole's record in the
+CI rehearsal on commit 60fa250).** Each step sets one pulse whose other edge is already final, so
+rounding alone would leave every searched pulse within half an LSB (3.1 ps at ss_hot) of the
+mean. p1 ends 5.5 ps wider than the mean, p4 5.9 ps narrower and p5 4.0 ps wider. Taken in the
+sense in which the step-1 offset enters each step (opposite for exchanged and for end-moving
+steps), the six searched pulses lie 1.0 to 5.9 ps on one side, 3.6 ps (0.58 LSB) on average. The
+offset that step 1 measures is a whole number of half LSBs, from two searches that each round, so
+it can be wrong by up to half an LSB, and that error reaches every later step. The input duty
+error adds a position error between the two counters: bench pulses at ss_hot (reset codes, CKP at
+49.5 %) has the odd pulses 9.4 ps wider than the even ones while the lines' duties agree within
+0.22 ps, and the trim can move counter B's lines against A's only in whole LSBs. At ff_hot the
+forward steps of lines 6, 1 and 4 end 3.8 to 5.1 ps on one side and the three end-moving steps
+within 1.4 ps, which a common offset error alone does not explain; not traced yet. Not fixed: a
+finer offset estimate (a second exchanged pair, for example) costs eight decisions, about 0.24 us
+of a calibration already over its budget, and a finer trim meets the 3.6 ps floor at ff_hot (4.40
+ps now).
 
