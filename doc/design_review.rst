@@ -280,7 +280,8 @@ Runs
 - Run K: ``.ci/run`` on a fresh clone at commit e0d1205 with an empty HOME, 4,352 s: SIGNOFF
   OPEN for ``signoff/cattail.toml`` (open: function and hrr3_cal at ss_hot and ff_hot,
   model_cl, logic_bench) and SIGNOFF PASS for ``signoff/core.toml``. Its circuits are those of
-  run J; bench mismatch counts an undecided comparator, and the trim rows are new.
+  run J; bench mismatch counts an undecided comparator, and the trim rows are new. The same
+  run at commit 3287fe0 gave the same verdicts and whole figures in 4,623 s.
 - Run L: ``make sweep-mismatch SWEEP_SAMPLES=6 SWEEP_JOBS=8``, simulated on commit 9e14911 and
   recorded in ``doc/sweeps/mismatch.txt`` by the script of commit 39a7636.
 - Run M: ``signoff sim signoff/core.toml corehrr --corner tt,ff_hot --schematic`` on commit
