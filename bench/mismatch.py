@@ -38,8 +38,7 @@ P0_PHASE = 1.06e-9
 PULSES_START = 15e-9
 
 # Wait 7 LO periods after the pulses start before the first window and 4 after each change of
-# SEL or code (cal_sar.sv's INIT_SETTLE and SETTLE_SEL), 1 after an exchange alone, and hold
-# STRB 2 ns past the window's end for the comparator.
+# SEL or code (cal_sar.sv's INIT_SETTLE and SETTLE_SEL), 1 after an exchange alone.
 SETTLE_FIRST = 7
 SETTLE = 4
 SETTLE_CHOP = 1
@@ -291,7 +290,7 @@ def value_at(t, y, when):
 def strobe_reading(t, v, vdd, w):
     """X - Y at the strobe and the comparator's answer for one window (None if undecided)."""
     rises, _ = whole.crossings(t, v["v(xdut.stb)"], vdd / 2)
-    # The window flops close it about 0.4 ns after the planned edge.
+    # The window flops close it 0.4 to 0.75 ns after the planned edge (0.74 ns at 1.62 V).
     near = rises[(rises > w.closes - 0.2e-9) & (rises < w.closes + 1.0e-9)]
     if near.size != 1:
         raise m.MeasureError(f"window on p{w.pulse} (chop {w.chop}) planned to close at "
