@@ -494,6 +494,11 @@ undecided answer is counted (cmp_undecided) and left out of the threshold's brac
 uses X - Y alone. In the CI rehearsal on commit e0d1205 sample 9 ran in 473 s with CAL_OK 1 and
 HRR3 35.7 dB after the search (36.3 dB before), its threshold bracket -1.10 to -0.83 mV.
 
+**`make sweep-mismatch` ran bench whole once, without mismatch.** Cause: `signoff sim --samples`
+draws samples only for rows that have them, and whole's rows have none. Fix: the target runs
+`signoff/sweep-mismatch.toml`, which adds a stretch row with samples on whole's CAL_OK, so whole
+runs once for each sample (run L of `doc/design_review.rst`, samples 1 to 6).
+
 ## whole-circuit bench
 
 **The whole-circuit bench takes about 70 minutes on one thread at tt, against a budget of 8
