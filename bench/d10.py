@@ -19,6 +19,7 @@ VARIANTS = {
     "kit": dict(resistor="kit", wiring="all", diode=True),
     "ideal_r_end_c": dict(resistor="ideal_end_c", wiring="all", diode=True),
     "ideal_r": dict(resistor="ideal", wiring="all", diode=True),
+    "coupling_grounded": dict(resistor="kit", wiring="coupling_grounded", diode=True),
     "no_coupling": dict(resistor="kit", wiring="to_fixed_nodes", diode=True),
     "no_wiring": dict(resistor="kit", wiring="none", diode=True),
     "no_diode": dict(resistor="kit", wiring="all", diode=False),
@@ -88,6 +89,11 @@ def variant_netlist(netlist, strips, resistor, wiring, diode):
             # Keep a branch-node to branch-node capacitor only with all the wiring.
             coupling = all(BRANCH_NODE.match(node) for node in fields[1:3])
             if wiring == "none" or (wiring == "to_fixed_nodes" and coupling):
+                continue
+
+            # Move a coupling capacitor to ground at both ends, so that each node keeps its load.
+            if wiring == "coupling_grounded" and coupling:
+                out += [f"{fields[0]}a {fields[1]} VSS {fields[3]}", f"{fields[0]}b {fields[2]} VSS {fields[3]}"]
                 continue
         if not diode and DIODE in fields:
             continue
