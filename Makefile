@@ -6,7 +6,7 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/cattail.toml signoff/core.toml
 
-.PHONY: test deps whole signoff layout layout-plot rtl sweep-corners sweep-cload sweep-crossings sweep-mismatch clean
+.PHONY: test deps whole signoff layout layout-plot rtl sweep-corners sweep-cload sweep-d10 sweep-crossings sweep-mismatch clean
 
 # install the pinned Python packages once
 deps: build/.deps
@@ -63,6 +63,16 @@ sweep-cload: layout
 	  echo "sweep-cload: hrr at $$c" >&2; \
 	  $(SIGNOFF) sim signoff/cattail.toml hrr --corner $$c --at cload=1,2 2>&1 | grep -v '^Not a sign-off' ; \
 	done | tee doc/sweeps/cload.txt
+
+# the causes of the core's HRR5 below HRR3 (design review D10), recorded in doc/sweeps/
+sweep-d10: layout
+	mkdir -p doc/sweeps
+	echo "# made by make sweep-d10 (signoff sim signoff/d10.toml d10 --corner C) on commit $$(git rev-parse --short HEAD)" > doc/sweeps/d10.txt
+	for c in tt ss_cold ss_hot ff_hot; do \
+	  echo "sweep-d10: d10 at $$c" >&2; \
+	  $(SIGNOFF) sim signoff/d10.toml d10 --corner $$c --out build/sweeps/d10-$$c 2>&1 | grep -v '^Not a sign-off' ; \
+	  grep -E '^(hrr|delay|node_ratio)' build/sweeps/d10-$$c/spec/d10/$$c/command.log | sed "s/^/$$c: /" ; \
+	done | tee -a doc/sweeps/d10.txt
 
 # each block's short benches at the crossing corners of signoff/crossings.toml, outside CI
 # Run with make -j3: each corner is its own target.

@@ -111,6 +111,7 @@ sky130hd, and Python 3. `make test` installs the pinned Python packages of `requ
 | `make signoff` | every check of `signoff/cattail.toml` and `signoff/core.toml` |
 | `make sweep-corners` | every mixer bench but whole at the four corners, into `doc/sweeps/` |
 | `make sweep-cload` | hrr at the nominal and twice the IF load, into `doc/sweeps/` |
+| `make sweep-d10` | the core's HRR5 cause split of `signoff/d10.toml` at the four corners, into `doc/sweeps/` |
 | `make -j3 sweep-crossings` | short benches at the crossing corners of `signoff/crossings.toml`, into `doc/sweeps/` |
 | `make sweep-mismatch` | the trim search and the whole circuit on the same 20 mismatch samples, into `doc/sweeps/` (`SWEEP_SAMPLES=N` runs the first N, `SWEEP_JOBS=J` sets the parallel runs) |
 
