@@ -243,18 +243,17 @@ and extracted one and the other blocks are schematic.
    * - D10
      - HRR5 sits below HRR3 with no named cause.
      - medium
-     - Not traced. With the diode alone HRR5 peaked at a smaller b-node balance than HRR3, so the
-       types differ by more than a delay at 5 f_LO, and moving the node-to-node or the
-       line-to-node coupling to ground changed HRR5 at ss_hot by under 0.7 dB. The a switch
-       width, swept with the diode, brought both above 55 dB at every corner.
-     - Bench corebranch prints each type's node phase at 1, 3 and 5 f_LO, read by hand (no
-       row); ``signoff sim`` now refuses it, since its deck has no supply. HRR5 is 58.3 to
-       64.4 dB, below HRR3 at tt and ff_hot only (run H). The same core without its extracted
-       capacitances (the schematic, sized for them) reads HRR3 48.3 and HRR5 50.7 dB at tt, 51.5
-       and 53.9 dB at ff_hot (run M): HRR5 above HRR3, as a level error between the types would
-       put it. The split the review asks for (the kit resistors with and without their end
-       capacitances) is not run, and the cause is still not named. Open in
-       ``signoff/pending`` (review_d10).
+     - Cause named, not fixed. The 0.18 fF capacitors between neighbouring branch nodes spread
+       the b/a node ratio over the four outputs by 0.80 to 1.31 % at 5 f_LO (0.33 to 0.62 % at
+       3 f_LO). Moved to ground, they leave no spread and HRR5 above HRR3 at every corner. The
+       resistors' end capacitances and the type delay are not the cause. HRR5 meets its 55 dB
+       row at every corner, so the layout keeps its neighbour pattern.
+     - Bench d10 (``signoff/d10.toml``, outside CI) runs corehrr's and corebranch's decks on
+       variants of the extracted core. HRR5 with the kit's resistors is 59.17, 64.42, 62.10 and
+       58.28 dB at tt, ss_cold, ss_hot and ff_hot. It is 62.17, 59.95, 57.28 and 72.30 dB with
+       the coupling moved to ground, above HRR3 (56.47, 52.34, 50.59 and 62.03 dB) at every
+       corner (run N). ``signoff sim`` refuses bench corebranch alone, since its deck has no
+       supply, so bench d10 runs that deck.
    * - D11
      - The budget row contradicted itself.
      - low
@@ -286,6 +285,8 @@ Runs
   recorded in ``doc/sweeps/mismatch.txt`` by the script of commit 39a7636.
 - Run M: ``signoff sim signoff/core.toml corehrr --corner tt,ff_hot --schematic`` on commit
   39a7636 (the core of run H, without its extracted capacitances).
+- Run N: ``make sweep-d10`` on commit dc9d98b (``signoff sim signoff/d10.toml d10 --corner C``
+  at the four corners on the drawn core of run H), recorded in ``doc/sweeps/d10.txt``.
 - Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs
   ``signoff run`` on ``signoff/cattail.toml`` and ``signoff/core.toml`` (SIGNOFF OPEN for both,
   2,372 s; an earlier rehearsal of the same circuit at commit 54e67fe gave the same figures in

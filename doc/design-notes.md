@@ -101,6 +101,38 @@ current ratio within 0.108 %, conductance spread within 0.046 %, HRR3 63.93, 62.
 60.05 dB and HRR5 59.17, 64.42, 62.10 and 58.28 dB at tt, ss_cold, ss_hot and ff_hot, within
 1.7 dB of those at twice the IF load.
 
+**HRR5 sits below HRR3 at tt and ff_hot because of the coupling between neighbouring branch
+nodes (bench d10, run N).** Bench d10 runs corehrr's and corebranch's decks on variants of the
+extracted core and prints HRR3, HRR5, the b-against-a delay and the spread of the b/a node ratio
+over the four outputs at 3 and 5 f_LO. With the kit's resistors the core gives HRR3 63.93,
+62.22, 59.55 and 60.05 dB and HRR5 59.17, 64.42, 62.10 and 58.28 dB at tt, ss_cold, ss_hot and
+ff_hot, and the node ratio spreads by 0.33 to 0.62 % at 3 f_LO and 0.80 to 1.31 % at 5 f_LO. A
+spread that grows with frequency is a level error that differs from output to output, and it
+weighs more on HRR5. The variants split it.
+
+| variant | HRR3 tt / ff_hot (dB) | HRR5 tt / ff_hot (dB) | spread at 5 f_LO, tt (%) |
+|---|---|---|---|
+| the kit's resistors | 63.93 / 60.05 | 59.17 / 58.28 | 1.00 |
+| ideal resistors, no end capacitance | 62.25 / 63.85 | 60.37 / 61.73 | 0.83 |
+| branch-node coupling moved to ground | 56.47 / 62.03 | 62.17 / 72.30 | 0.01 |
+| all wiring capacitance removed | 48.26 / 51.51 | 50.65 / 53.94 | 0.00 |
+
+The kit's resistor is a plain resistor with half its body capacitance at each end. Bench d10
+shows this, since ideal resistors with those end capacitors give the kit's figures within
+0.002 dB. Removing the end capacitance leaves HRR5 below HRR3 at tt and ff_hot, so it is not the
+cause. The b-against-a delay is 0.77 and 0.64 ps at 3 and 5 f_LO at tt and -0.10 and -0.09 ps at
+ff_hot. A delay alike at both harmonics rejects them alike, so the delay is not the cause either.
+Moving only the 0.18 fF capacitors between neighbouring branch nodes to ground, with each node
+keeping its load, removes the spread at every corner (0.01 to 0.02 %) and puts HRR5 above HRR3
+at every corner. A coupling capacitor between two nodes loads each by an amount that depends
+on the other node's RF phase, and the array's neighbour pattern differs from output to output.
+The same variant also lengthens the b-against-a delay to 1.45 to 3.65 ps, since the diode was
+sized with that coupling in place, so HRR3 drops. The note above saw HRR5 at ss_hot move by under
+0.7 dB when the same coupling went to ground, on the core before the diode. With the diode in
+place the move costs 4.8 dB at ss_hot, through that longer delay. Not fixed: HRR5 meets its 55 dB at every corner
+(58.28 dB at worst). A layout that gives every branch node the same neighbours, followed by a new
+diode size, would remove the cause.
+
 **The wanted-over-image ratio fell to 59.4 dB on the extracted core (128 dB on the schematic).**
 Cause: 0.31 to 0.46 fF between neighbouring branch heads; the same netlist with that coupling
 moved to ground gave 98 dB. Fix: grounded metal1 strips between branches, 0.18 to 0.33 fF and
