@@ -710,3 +710,49 @@ finer offset estimate (a second exchanged pair, for example) costs eight decisio
 of a calibration already over its budget, and a finer trim meets the 3.6 ps floor at ff_hot (4.40
 ps now).
 
+
+**CI cannot meet its 60 min by scheduling: its benches add up to 70 min on eight cores (run K,
+the rehearsal at commit 3287fe0).** Read from the run folders' file times, the benches of
+`signoff/cattail.toml` ran 33,624 s in all: whole 14,527 s at four corners, mismatch 11,340 s for
+20 samples, startup 1,814, hrr 1,366, im3 1,236, conv 1,179, ifbw 1,163, flow 401, pulses 335,
+trim 247 and logic 17 s. Spread perfectly over eight cores that is 70 min, before the planted
+fault's 330 s and the core's configuration. The spec stage took 4,249 s, which is whole's run at
+ff_hot, and the other benches kept the remaining cores busy until its end. So no order of the
+benches and no time-out brings CI under 60 min; the benches' own work has to fall by about a
+third.
+
+**Simulator options do not make whole cheap enough (whole's deck from run K's ff_hot folder, cut
+to 150 ns, six variants run side by side).** Each variant ran ngspice on the same deck with
+`rusage all` after the transient. The project's settings (KLU, trapezoidal, 10 ps step cap) took
+293.6 s, with 19,753 accepted and 3,139 rejected steps and 87,774 iterations, of which 220 s were
+device evaluation. A 20 ps cap took 310.1 s (5,461 rejected steps), a 30 ps maximum step with the
+10 ps print step 296.9 s, Gear integration 419.7 s, and the sparse solver in place of KLU
+383.5 s. A relative tolerance of 2e-3 took 260.2 s, 11 % less, and was not adopted, since the
+detector's readings, which differ by 0.5 mV a code, were not checked under it. The step stays
+near 7.6 ps because something switches at 1.2 GHz throughout, and device evaluation takes three
+quarters of the time, so the cost follows the number of transistors and the simulated time.
+
+**The trim's most significant bit adds about a quarter LSB at mid-code (bench trim, run K).** The
+step from code 7 to code 8 is 5.93 ps at tt against 4.49 to 5.01 ps for the other steps, and
+7.87 ps at ss_hot against 5.81 to 6.60 ps (5.05 against 4.28 to 4.58 ps at ff_hot). Most
+searched codes lie at 6 to 9, so the searches there round across the widest step. Not fixed;
+the search's own resolution, in the next note, weighs more.
+
+**A search that ends with a whole-LSB offset estimate rounds across a full LSB (read from
+rtl/cal_sar.sv).** A search ends knowing that the detector's balance lies between its last code
+and the next. Corrected by the step-1 offset, the pulse's true balance then lies in an interval
+one LSB wide. When the offset estimate is an odd number of half LSBs, that interval is centred
+on a code and the new code is within half an LSB. When it is a whole number of LSBs (the
+estimate is cd0 - c half LSBs, from two searches), the interval is centred between two codes and
+the tie rule picks one of them, which can be up to one LSB off. Every step after step 1 shares
+that estimate, so at a corner where it comes out whole, every searched pulse carries up to a
+full LSB of rounding, in the sense in which the offset enters its step. That fits the half-LSB
+common error of the searched pulses at ss_hot (note above). A finer estimate costs decisions,
+and the calibration is already over its time budget.
+
+**Bench mismatch reads its windows at tt only (hand runs at the four corners without mismatch,
+with whole's planted skew).** At ss_cold and ss_hot it stopped with "window on p5 (chop 0)
+planned to close at 200.23 ns: 0 strobes near it", since it looks for STB 0.2 ns before to
+1.0 ns after the planned close, a span taken from the flops' delay at tt and 1.62 V. The trim
+search on the strobe model can therefore not stand in for whole at the slow corners. At ff_hot
+(1.98 V) its codes 8 8 8 6 7 9 7 9 differ by one from whole's (run K) on lines 4 and 6.
