@@ -734,9 +734,9 @@ quarters of the time, so the cost follows the number of transistors and the simu
 
 **The trim's most significant bit adds about a quarter LSB at mid-code (bench trim, run K).** The
 step from code 7 to code 8 is 5.93 ps at tt against 4.49 to 5.01 ps for the other steps, and
-7.87 ps at ss_hot against 5.81 to 6.60 ps (5.05 against 4.28 to 4.58 ps at ff_hot). Most
-searched codes lie at 6 to 9, so the searches there round across the widest step. Not fixed;
-the search's own resolution, in the next note, weighs more.
+7.87 ps at ss_hot against 5.81 to 6.60 ps (5.05 against 4.28 to 4.58 ps at ff_hot). whole's
+searched codes lie between 6 and 9 at every corner in the same run, so several searches round
+across that widest step. Not fixed, and its share of the residual widths is not measured.
 
 **A search that ends with a whole-LSB offset estimate rounds across a full LSB (read from
 rtl/cal_sar.sv).** A search ends knowing that the detector's balance lies between its last code
