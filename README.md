@@ -71,7 +71,9 @@ The switching core alone, `signoff run signoff/core.toml` in the same rehearsal:
 | HRR5 with ideal pulses, nominal IF load (dB) | 59.2 | 64.4 | 62.1 | 58.3 | at least 55 |
 
 The drawn core is 156.3 x 103.6 um (16,259 um^2 as sign-off reads it), DRC clean and LVS
-matched (`doc/core-layout.md`).
+matched (`doc/core-layout.md`). HRR5 sits below HRR3 at tt and ff_hot because the coupling
+between neighbouring branch nodes loads each node by an amount that depends on its neighbours'
+RF phase (`make sweep-d10`, `doc/sweeps/d10.txt`).
 
 Over 20 fixed-seed mismatch samples at tt and 1.62 V (bench mismatch, same rehearsal), every
 sample reaches HRR3 of 32.9 to 46.6 dB after the search, above 30 dB, in 439 to 487 s each, so
