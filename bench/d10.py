@@ -20,7 +20,7 @@ VARIANTS = {
     "ideal_r_end_c": dict(resistor="ideal_end_c", wiring="all", diode=True),
     "ideal_r": dict(resistor="ideal", wiring="all", diode=True),
     "coupling_grounded": dict(resistor="kit", wiring="coupling_grounded", diode=True),
-    "no_coupling": dict(resistor="kit", wiring="to_fixed_nodes", diode=True),
+    "no_coupling": dict(resistor="kit", wiring="no_coupling", diode=True),
     "no_wiring": dict(resistor="kit", wiring="none", diode=True),
     "no_diode": dict(resistor="kit", wiring="all", diode=False),
     "switches_only": dict(resistor="ideal", wiring="none", diode=False),
@@ -88,7 +88,7 @@ def variant_netlist(netlist, strips, resistor, wiring, diode):
         if re.match(r"^C", fields[0]):
             # Keep a branch-node to branch-node capacitor only with all the wiring.
             coupling = all(BRANCH_NODE.match(node) for node in fields[1:3])
-            if wiring == "none" or (wiring == "to_fixed_nodes" and coupling):
+            if wiring == "none" or (wiring == "no_coupling" and coupling):
                 continue
 
             # Move a coupling capacitor to ground at both ends, so that each node keeps its load.
@@ -145,13 +145,14 @@ def main():
         print(f"hrr5_{name}_db = {figures['hrr5_db']:.3f}")
         say(f"{name}: corebranch")
         log = ngspice(folder, "corebranch", f"corebranch {name}\n{top}{deck_body('corebranch')}")
-        for key in ("delay3_signed_ps", "delay5_signed_ps", "node_ratio3_min", "node_ratio3_max",
-                    "node_ratio5_min", "node_ratio5_max"):
+        printed = {"delay3_signed_ps": f"delay3_{name}_ps", "delay5_signed_ps": f"delay5_{name}_ps",
+                   "node_ratio3_min": f"node_ratio3_min_{name}", "node_ratio3_max": f"node_ratio3_max_{name}",
+                   "node_ratio5_min": f"node_ratio5_min_{name}", "node_ratio5_max": f"node_ratio5_max_{name}"}
+        for key, figure in printed.items():
             found = re.search(rf"^{key} = (\S+)", log, re.M)
             if not found:
                 fail(f"{name}: no {key} in corebranch.log")
-            print(f"{key.replace('_ps', '').replace('_signed', '')}_{name}{'_ps' if 'delay' in key else ''} = "
-                  f"{float(found.group(1)):.4f}")
+            print(f"{figure} = {float(found.group(1)):.4f}")
 
 
 if __name__ == "__main__":
