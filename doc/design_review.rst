@@ -120,9 +120,10 @@ and extracted one and the other blocks are schematic.
        sources in bench logic's instance order. Built; in run G its 20 samples ran (HRR3 after
        the search 31.3 to 37.9 dB in samples 1 to 12). Whether a mismatch sample is the same
        silicon in whole and in bench mismatch is not checked device by device. In samples 1 to
-       6 whole's own calibration and the trim search agree within 1 LSB a line in five, and by
-       3 LSB on one line in sample 2, where both end with CAL_OK 0 (run L); samples 7 to 20 are
-       not run.
+       20 the two searches' codes agree within 1 LSB a line in 15 of the 19 samples that both
+       finished, by 2 LSB in samples 8, 19 and 20 and by 3 in sample 2 (run O). Bench mismatch
+       with whole's planted skew failed in sample 11 (threshold not bracketed). whole's own
+       calibration ends with CAL_OK 0 in 9 samples and its HRR3 is 32.9 to 51.0 dB.
    * - V4
      - The budgets of decisions, simulated time, devices and run time did not add up.
      - medium
@@ -285,6 +286,9 @@ Runs
   recorded in ``doc/sweeps/mismatch.txt`` by the script of commit 39a7636.
 - Run M: ``signoff sim signoff/core.toml corehrr --corner tt,ff_hot --schematic`` on commit
   39a7636 (the core of run H, without its extracted capacitances).
+- Run O: ``make sweep-mismatch SWEEP_SAMPLES=20 SWEEP_JOBS=8`` on a clean clone at commit
+  4edc40f (circuits of run K), recorded in ``doc/sweeps/mismatch.txt``. Samples 1 to 6 repeat
+  run L's figures exactly.
 - Run N: ``make sweep-d10`` on commit dc9d98b (``signoff sim signoff/d10.toml d10 --corner C``
   at the four corners on the drawn core of run H), recorded in ``doc/sweeps/d10.txt``.
 - Run A: ``.ci/run`` on a fresh clone at commit 7d49981 with an empty HOME, which runs

@@ -79,8 +79,9 @@ Over 20 fixed-seed mismatch samples at tt and 1.62 V (bench mismatch, same rehea
 sample reaches HRR3 of 32.9 to 46.6 dB after the search, above 30 dB, in 439 to 487 s each, so
 the row hrr3_mismatch is met. 18 of the 20 leave the widths above the 3 ps rms budget and 11
 end with CAL_OK 0 (`signoff/pending`, calibration_residual). `make sweep-mismatch` has run the
-whole circuit's own calibration on samples 1 to 6 beside the search (`doc/sweeps/mismatch.txt`):
-the two searches' codes agree within 1 LSB a line in five of them.
+whole circuit's own calibration on all 20 samples beside the search (`doc/sweeps/mismatch.txt`).
+It reaches HRR3 of 32.9 to 51.0 dB and ends with CAL_OK 1 in 11 of them, and the two searches'
+codes agree within 1 LSB a line in 15 of the 19 samples that both finished.
 
 The detector's bench is run outside sign-off, since no row reads it. Its figures, from
 `signoff sim signoff/cattail.toml ddet --corner C` on the detector of commit a88dc9b:
