@@ -73,7 +73,7 @@ def strip_figures(run, header, lengths):
         c = re.search(rf"^c_{i} = (\S+)", log, re.M)
         if not r or not c:
             fail(f"strip {length}: no resistance or capacitance in strips.log")
-        values[length] = (float(r.group(1)), abs(float(c.group(1))))
+        values[length] = (float(r.group(1)), float(c.group(1)))
     return values
 
 
