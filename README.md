@@ -73,13 +73,14 @@ The switching core alone, `signoff run signoff/core.toml` in the same rehearsal:
 The drawn core is 156.3 x 103.6 um (16,259 um^2 as sign-off reads it), DRC clean and LVS
 matched (`doc/core-layout.md`). HRR5 sits below HRR3 at tt and ff_hot because the coupling
 between neighbouring branch nodes loads each node by an amount that depends on its neighbours'
-RF phase (`make sweep-d10`, `doc/sweeps/d10.txt`).
+RF phase (extracted core, run N of `doc/design_review.rst`: `make sweep-d10`, `doc/sweeps/d10.txt`).
 
 Over 20 fixed-seed mismatch samples at tt and 1.62 V (bench mismatch, same rehearsal), every
 sample reaches HRR3 of 32.9 to 46.6 dB after the search, above 30 dB, in 439 to 487 s each, so
 the row hrr3_mismatch is met. 18 of the 20 leave the widths above the 3 ps rms budget and 11
 end with CAL_OK 0 (`signoff/pending`, calibration_residual). `make sweep-mismatch` has run the
-whole circuit's own calibration on all 20 samples beside the search (`doc/sweeps/mismatch.txt`).
+whole circuit's own calibration on all 20 samples beside the search (schematic, run O,
+`doc/sweeps/mismatch.txt`).
 It reaches HRR3 of 32.9 to 51.0 dB and ends with CAL_OK 1 in 11 of them, and the two searches'
 codes agree within 1 LSB a line in 15 of the 19 samples that both finished.
 

@@ -756,3 +756,10 @@ planned to close at 200.23 ns: 0 strobes near it", since it looks for STB 0.2 ns
 1.0 ns after the planned close, a span taken from the flops' delay at tt and 1.62 V. The trim
 search on the strobe model can therefore not stand in for whole at the slow corners. At ff_hot
 (1.98 V) its codes 8 8 8 6 7 9 7 9 differ by one from whole's (run K) on lines 4 and 6.
+
+**Bench mismatch failed in sample 11 of the sweep with whole's planted skew (run O).** Its
+eleven windows all read CMP 1, so the comparator's threshold was not bracketed and the bench
+stopped. Cause: with the planted skew added, that sample's readings all lie on one side of its
+threshold; without the skew (CI's run of the same sample) the bench finishes. Not fixed: the
+windows' levels are set by the reset codes and the skew, and widening them needs more windows
+in the first analysis. The record keeps the failure.
