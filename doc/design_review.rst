@@ -263,6 +263,11 @@ and extracted one and the other blocks are schematic.
      - Rows core_ratio, core_current, core_gout, core_hrr3, core_hrr5, core_hrr3_2x and
        core_hrr5_2x in ``signoff/core.toml`` (run H). The type delay has no row: bench
        corebranch's node phases do not track corehrr's HRR3.
+   * - D12
+     - HRR3 and HRR5 before trim depend on CKP's duty, which the README did not state.
+     - medium
+     - The README states the clock's duty and the duty at which the benches drive CKP.
+     - No bench varies the duty.
 
 Runs
 ----

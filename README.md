@@ -7,11 +7,12 @@ differential ADC inputs directly, with no IF amplifier.
 A resistive "kill one of eight" core weights three 45-degree-spaced square waves 1 : sqrt2 : 1
 in the voltage domain, so the third and fifth LO harmonics cancel. The nfet switches hang from
 ground-referenced nodes, and exactly one switch per output conducts at any instant. The 300 MHz
-LO comes on chip from a differential 1.2 GHz clock through a C2MOS Johnson counter on CK and two
-follower latches on CKB, NAND-gated into eight 12.5 % pulses. Each pulse line has a 4-bit
-varactor trim on two inner nodes of opposite edges, so a code moves both edges of the line
-alike. After reset a successive-approximation search (rtl/cal_sar.sv) sets the trims
-from a windowed duty-cycle detector and a StrongARM comparator.
+LO comes on chip from a differential 1.2 GHz clock (rail to rail, from 100 ohm per side, with its
+duty within 0.5 % of 50 %) through a C2MOS Johnson counter on CK and two follower latches on CKB,
+NAND-gated into eight 12.5 % pulses. Each pulse line has a 4-bit varactor trim on two inner
+nodes of opposite edges, so a code moves both edges of the line alike. After reset a
+successive-approximation search (rtl/cal_sar.sv) sets the trims from a windowed duty-cycle
+detector and a StrongARM comparator.
 
 ```
  CKP,CKN -> ckrx -> CK,CKB -> johnson A (CK)             -> ph0 ph2 ph4 ph6 -+
@@ -30,8 +31,10 @@ from a windowed duty-cycle detector and a StrongARM comparator.
 These figures come from one `signoff run` of each configuration in a CI rehearsal (`.ci/run` on
 a fresh clone at commit e0d1205, 4,352 s, run K of `doc/design_review.rst`). Every mixer bench
 simulates the drawn core's extracted netlist (capacitance only) with the other blocks from their
-schematics, and the core's own benches run on the extracted core alone. Every row not met, and
-every part not built, stands in `signoff/pending`, which CI prints.
+schematics, and the core's own benches run on the extracted core alone. Every bench that takes
+the clock drives CKP at 49.5 % duty. The B lines' latches run on the other clock edge, so HRR3
+and HRR5 before trim fall as the duty error grows. Every row not met, and every part not built,
+stands in `signoff/pending`, which CI prints.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit or budget | bench |
 |---|---|---|---|---|---|---|
